@@ -1,0 +1,66 @@
+menhalflo-mixer DC servo loop gain, broken at VB
+
+.include circuits/mixer_core.spice
+.include circuits/menhalflo_mixer.spice
+
+* SUPPLY AND RANGE
+Vdd VDD 0 {vdd}
+Vota VDD VDDOTA 0
+Vmode MODEDRIVE 0 {hi*vdd}
+Rmode MODEDRIVE MODE 1k
+
+* QUIET SOURCES
+Rrf RF 0 1k
+Rlop LOP 0 50
+Rlon LON 0 50
+Cload IF 0 0.3p
+
+* TOP LEVEL WITH THE LOOP OPEN AT VB
+* The servo's own supply runs through Vota so that its current can be read.
+Xref VDD 0 ILO ILD ISV VCAS ptat_ref
+Xservo VDDOTA 0 ISV IFI VBOTA dc_servo
+Xmixer VDD 0 LOP LON RF MODE IF ILO ILD VCAS VBCORE IFI LDP LDN G1 G2 mixer_core
+Xwires 0 G1 G2 LDP LDN RF IFI IF VBCORE LOP LON wire_loads
+
+* INJECTION
+* Voltage and current injections in two runs give the exact return ratio, because the
+* OTA's 40 pF output is not negligible against the gate network at low frequency.
+Vinj VBCORE VBOTA DC 0 AC 1
+Iinj 0 VBOTA DC 0 AC 0
+
+.control
+op
+let ifi_op = v(ifi)
+let vb_op = v(vbota)
+let ota_idd = i(vota) * 1e6
+let tail_room = v(vdd) - v(xservo.sa)
+
+ac dec 40 100 1g
+let va = v(vbota)
+let vb = v(vbcore)
+let ia = -i(vinj)
+
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 100 1g
+let ib = -i(vinj)
+let tv = -ac1.va / ac1.vb
+let ti = (1 - ib) / ib
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac crossover when loop_db = 0 fall = 1
+meas ac phase_at find loop_phase at = crossover
+let margin = 180 + phase_at
+let crossover_k = crossover / 1e3
+let dc_gain = loop_db[0]
+
+echo "phase_margin_deg = $&margin"
+echo "crossover_khz = $&crossover_k"
+echo "loop_dc_db = $&dc_gain"
+echo "ifi_op_v = $&op1.ifi_op"
+echo "vb_op_v = $&op1.vb_op"
+echo "ota_idd_ua = $&op1.ota_idd"
+echo "ota_tail_room_v = $&op1.tail_room"
+.endc
+.end

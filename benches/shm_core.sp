@@ -1,0 +1,112 @@
+shm_core block bench, HI range: g_mix, k_RF, crest inversion, R_IF and the large-signal slope
+
+.include circuits/menhalflo_mixer.spice
+
+Vdd VDD 0 {vdd}
+
+* TEMPERATURE PROBE
+Btk TK 0 V=temper+273.15
+Rtk TK 0 1g
+
+* BIAS AND LO DRIVE
+Xref VDD 0 ILO ILD ISV VCAS ptat_ref
+XMsv ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=20 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+Vlop LOPOPEN 0 SIN(0 0.2 433e6)
+Vlon LONOPEN 0 SIN(0 -0.2 433e6)
+Rlop LOPOPEN LOP 50
+Rlon LONOPEN LON 50
+Xdriver VDD 0 ILO LOP LON LDP LDN lo_driver
+
+* RF FROM 1 KOHM
+Vrf RFOPEN 0 SIN(0 1m 868e6)
+Rrf RFOPEN RF 1k
+
+* CORE WITH ITS IF NODE HELD AT MID-SUPPLY
+* The load sits on a node of its own, so that the core and PMOS currents read apart.
+Vbias VB 0 0.55
+Xcore 0 LDP LDN RF VB VCAS IFC G1 G2 shm_core
+Vcore IFC 0 {vdd/2}
+Xload VDD 0 ILD VDD IFL IF if_load
+Vload IFL 0 {vdd/2}
+Cload IF 0 0.3p
+Xwires 0 G1 G2 LDP LDN RF IFC IF VB LOP LON wire_loads
+
+.save v(g1) v(g2) v(tk) i(vcore) i(vload)
+
+.control
+* R_IF WITHOUT THE LO
+op
+let tk = v(tk)
+set kelvin = "$&tk"
+let itot = i(vload)
+set itot = "$&itot"
+alter @vcore[acmag] = 1
+alter @vload[acmag] = 1
+ac lin 1 100k 100k
+let r_if = 1 / real(-i(vcore) - i(vload))
+set r_if = "$&r_if"
+alter @vcore[acmag] = 0
+alter @vload[acmag] = 0
+
+* SPECIFIC CURRENT OF THE PAIR
+* I_spec is where gm nV_T / I has fallen to 1 / (0.5 + sqrt(1.25)) = 0.618 (EKV at IC = 1).
+dc vbias 0.2 0.9 2m
+let icore = -i(vcore)
+let gm_over_i = deriv(ln(icore))
+let ratio = gm_over_i / maximum(gm_over_i)
+meas dc vspec when ratio = 0.618 fall = 1
+meas dc ispec_pair find icore at = vspec
+set ispec = "$&ispec_pair"
+
+* LARGE-SIGNAL SLOPE WITH THE LO RUNNING
+* Two settings of VB give n = dVB / (V_T d ln I_mean), and a third lands on I_tot.
+let vt = 1.380649e-23 * $kelvin / 1.602176634e-19
+set vt = "$&vt"
+alter vbias dc = 0.50
+tran 25p 1.2u 0.2u 25p
+meas tran low avg i(vcore) from = 0.2u to = 1.2u
+let low = abs(low)
+set low = "$&low"
+alter vbias dc = 0.56
+tran 25p 1.2u 0.2u 25p
+meas tran high avg i(vcore) from = 0.2u to = 1.2u
+let n_slope = 0.06 / ($vt * ln(abs(high) / $low))
+let vb_tot = 0.50 + n_slope * $vt * ln($itot / $low)
+set n_slope = "$&n_slope"
+set vb_tot = "$&vb_tot"
+
+* G_MIX AT I_TOT
+alter vbias dc = $vb_tot
+tran 25p 1.2u 0.2u 25p
+linearize v(g1) i(vcore)
+let count = length(time)
+let t = time[0, count - 2] - time[0]
+let core = -i(vcore)[0, count - 2]
+let gate = v(g1)[0, count - 2]
+let w_if = 2 * pi * 2e6
+let w_rf = 2 * pi * 868e6
+let w_lo = 2 * pi * 433e6
+let i_if = 2 * sqrt(mean(core * cos(w_if * t))^2 + mean(core * sin(w_if * t))^2)
+let v_rf = 2 * sqrt(mean(gate * cos(w_rf * t))^2 + mean(gate * sin(w_rf * t))^2)
+let v_lo = 2 * sqrt(mean(gate * cos(w_lo * t))^2 + mean(gate * sin(w_lo * t))^2)
+let g_mix_ms = 1e3 * i_if / v_rf
+let k_rf = v_rf / 1m
+let i_mean_ua = 1e6 * mean(core)
+let itot_ua = 1e6 * $itot
+let crest_ic = maximum(core) / ($ispec / 2)
+let r_if_kohm = $r_if / 1e3
+let x_lo = v_lo / ($n_slope * $vt)
+let lo_gate_mv = 1e3 * v_lo
+
+echo "g_mix_ms = $&g_mix_ms"
+echo "k_rf = $&k_rf"
+echo "crest_ic = $&crest_ic"
+echo "r_if_kohm = $&r_if_kohm"
+echo "n_slope = $n_slope"
+echo "vb_tot_v = $vb_tot"
+echo "itot_ua = $&itot_ua"
+echo "i_mean_ua = $&i_mean_ua"
+echo "lo_gate_mv = $&lo_gate_mv"
+echo "x_lo = $&x_lo"
+.endc
+.end

@@ -1,0 +1,35 @@
+.subckt ptat_ref VDD VSS ILO ILD ISV VCAS
+
+* BETA MULTIPLIER
+* K = 8, unit device near an inversion coefficient of 0.3 at 5 uA
+XM1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+XM2 N2 N1 SR VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=32 ad=23.2 as=24.65 pd=89.28 ps=94.86
+* R_REF = 14.6 kohm for 5 uA at 27 C. The kit's body effect does not cancel the
+* subthreshold slope, so I_REF = 1.37 V_T ln 8 / R_REF here, not V_T ln 8 / R_REF.
+XRREF SR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=29.9
+* L = 2 for matching, wide for a low saturation voltage at ss_cold
+XM3 N1 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+XM4 N2 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+
+* START-UP
+* While N1 is low, MS3 lifts KICK and MS1 pulls current through the mirror.
+* Once N1 rises, MS2 pulls KICK down and MS3 (gate also on N1) falls to about 0.1 uA.
+XMS1 N2 KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMS2 KICK N1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMS3 KICK N1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.122 as=0.122 pd=1.0 ps=1.0
+
+* OUTPUTS
+XMLO ILO N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+XMLD ILD N1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+XMSV ISV N1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+
+* CASCODE BIAS
+XMVP VCAS N2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=5.58 ps=5.58
+* 2.5 uA/um, between the cascode's 3 uA/um in HI and 1.5 uA/um in LO
+XMVR VCAS VCAS SV VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* 106 kohm, 0.26 V at 2.5 uA, which puts the cascode source near 0.27 V in HI
+XRVC SV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=223
+* about 1 pF, holds the gate against the cascode's own Cgs at 433 and 866 MHz
+XCVC VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+
+.ends ptat_ref
