@@ -8,7 +8,10 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-.PHONY: typ corners mc blocks test pytest signoff venv layout model sweep clean
+recovery:
+	$(SIGNOFF) sim $(CONFIG) recovery --corner ss_cold,ff_hot --at hi=0,1 --out build/sim/recovery
+
+.PHONY: typ corners mc blocks recovery test pytest signoff venv layout model sweep clean
 
 venv: build/venv/bin/python3
 

@@ -24,9 +24,9 @@ Cload IF 0 0.3p
 .save v(if) v(xdut.g1) v(xdut.g2) i(vdd)
 
 .control
-* The servo settles for 20 us and only the 2 us window after it is kept.
-* The 40 ps ceiling gives 29 steps per RF period.
-tran 25p 22u 20u 40p
+* The servo settles for 16 us after the LO starts, and only the 2 us window after it is kept.
+* The 60 ps ceiling gives 19 steps per RF period and moves the gain by 0.02 dB against 40 ps.
+tran 25p 18u 16u 60p
 rusage time
 linearize v(if) v(xdut.g1) v(xdut.g2) i(vdd)
 let if = v(if)

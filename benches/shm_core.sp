@@ -36,6 +36,8 @@ Xwires 0 G1 G2 LDP LDN RF IFC IF VB LOP LON wire_loads
 .control
 * R_IF WITHOUT THE LO
 op
+let half = v(vdd) / 2 + 0.01
+set offset = "$&half"
 let tk = v(tk)
 set kelvin = "$&tk"
 let itot = i(vload)
@@ -44,7 +46,9 @@ alter @vcore[acmag] = 1
 alter @vload[acmag] = 1
 ac lin 1 100k 100k
 let r_if = 1 / real(-i(vcore) - i(vload))
+let g_core_dc = real(-i(vcore))
 set r_if = "$&r_if"
+set g_core_dc = "$&g_core_dc"
 alter @vcore[acmag] = 0
 alter @vload[acmag] = 0
 
@@ -97,11 +101,21 @@ let crest_ic = maximum(core) / ($ispec / 2)
 let r_if_kohm = $r_if / 1e3
 let x_lo = v_lo / ($n_slope * $vt)
 let lo_gate_mv = 1e3 * v_lo
+set i_mean = "$&i_mean_ua"
+
+* CORE OUTPUT CONDUCTANCE WITH THE LO RUNNING
+* IFI 10 mV higher; the load's share of R_IF does not depend on the LO.
+alter vcore dc = $offset
+tran 25p 1.2u 0.2u 25p
+meas tran raised avg i(vcore) from = 0.2u to = 1.2u
+let g_core = (abs(raised) * 1e6 - $i_mean) * 1e-6 / 0.01
+let r_if_lo_kohm = 1 / (1 / $r_if + g_core - $g_core_dc) / 1e3
 
 echo "g_mix_ms = $&g_mix_ms"
 echo "k_rf = $&k_rf"
 echo "crest_ic = $&crest_ic"
 echo "r_if_kohm = $&r_if_kohm"
+echo "r_if_lo_kohm = $&r_if_lo_kohm"
 echo "n_slope = $n_slope"
 echo "vb_tot_v = $vb_tot"
 echo "itot_ua = $&itot_ua"
