@@ -25,13 +25,14 @@ Rrf RFOPEN RF 1k
 * The load sits on a node of its own, so that the core and PMOS currents read apart.
 Vbias VB 0 0.55
 Xcore 0 LDP LDN RF VB VCAS IFC G1 G2 shm_core
-Vcore IFC 0 {vdd/2}
+Vcore IFX 0 {vdd/2}
+Vprobe IFC IFX DC 0 SIN(0 0 2e6)
 Xload VDD 0 ILD VDD IFL IF if_load
 Vload IFL 0 {vdd/2}
 Cload IF 0 0.3p
 Xwires 0 G1 G2 LDP LDN RF IFC IF VB LOP LON wire_loads
 
-.save v(g1) v(g2) v(tk) i(vcore) i(vload)
+.save v(g1) v(g2) v(tk) v(vdd) i(vcore) i(vload)
 
 .control
 * R_IF WITHOUT THE LO
@@ -61,21 +62,27 @@ let ratio = gm_over_i / maximum(gm_over_i)
 meas dc vspec when ratio = 0.618 fall = 1
 meas dc ispec_pair find icore at = vspec
 set ispec = "$&ispec_pair"
+meas dc vb_dc when icore = $itot
+let vb_low = vb_dc - 0.10
+let vb_high = vb_dc - 0.04
+set vb_low = "$&vb_low"
+set vb_high = "$&vb_high"
 
 * LARGE-SIGNAL SLOPE WITH THE LO RUNNING
-* Two settings of VB give n = dVB / (V_T d ln I_mean), and a third lands on I_tot.
+* Two settings of VB below the LO-off bias for I_tot give n = dVB / (V_T d ln I_mean),
+* and a third lands on I_tot.
 let vt = 1.380649e-23 * $kelvin / 1.602176634e-19
 set vt = "$&vt"
-alter vbias dc = 0.50
+alter vbias dc = $vb_low
 tran 25p 1.2u 0.2u 25p
 meas tran low avg i(vcore) from = 0.2u to = 1.2u
 let low = abs(low)
 set low = "$&low"
-alter vbias dc = 0.56
+alter vbias dc = $vb_high
 tran 25p 1.2u 0.2u 25p
 meas tran high avg i(vcore) from = 0.2u to = 1.2u
 let n_slope = 0.06 / ($vt * ln(abs(high) / $low))
-let vb_tot = 0.50 + n_slope * $vt * ln($itot / $low)
+let vb_tot = $vb_low + n_slope * $vt * ln($itot / $low)
 set n_slope = "$&n_slope"
 set vb_tot = "$&vb_tot"
 
@@ -103,24 +110,29 @@ let x_lo = v_lo / ($n_slope * $vt)
 let lo_gate_mv = 1e3 * v_lo
 set i_mean = "$&i_mean_ua"
 
-* CORE OUTPUT CONDUCTANCE WITH THE LO RUNNING
-* IFI 10 mV higher; the load's share of R_IF does not depend on the LO.
-alter vcore dc = $offset
-tran 25p 1.2u 0.2u 25p
-meas tran raised avg i(vcore) from = 0.2u to = 1.2u
-let g_core = (abs(raised) * 1e6 - $i_mean) * 1e-6 / 0.01
-let r_if_lo_kohm = 1 / (1 / $r_if + g_core - $g_core_dc) / 1e3
-
 echo "g_mix_ms = $&g_mix_ms"
 echo "k_rf = $&k_rf"
 echo "crest_ic = $&crest_ic"
 echo "r_if_kohm = $&r_if_kohm"
-echo "r_if_lo_kohm = $&r_if_lo_kohm"
 echo "n_slope = $n_slope"
 echo "vb_tot_v = $vb_tot"
 echo "itot_ua = $&itot_ua"
 echo "i_mean_ua = $&i_mean_ua"
 echo "lo_gate_mv = $&lo_gate_mv"
 echo "x_lo = $&x_lo"
+
+* CORE OUTPUT CONDUCTANCE WITH THE LO RUNNING
+* A 10 mV tone at 2 MHz on IFI with the RF off. The load's share of R_IF does not depend on the LO.
+alter @vrf[sin] = [ 0 0 868e6 ]
+alter @vprobe[sin] = [ 0 10m 2e6 ]
+tran 25p 1.2u 0.2u 25p
+linearize i(vcore)
+let count = length(time)
+let t = time[0, count - 2] - time[0]
+let core = -i(vcore)[0, count - 2]
+let w_if = 2 * pi * 2e6
+let g_core = 2 * sqrt(mean(core * cos(w_if * t))^2 + mean(core * sin(w_if * t))^2) / 10m
+let r_if_lo_kohm = 1 / (1 / $r_if + g_core - $g_core_dc) / 1e3
+echo "r_if_lo_kohm = $&r_if_lo_kohm"
 .endc
 .end

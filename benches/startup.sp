@@ -1,28 +1,30 @@
-ptat_ref start-up bench
+ptat_ref start-up bench with the real clients
+
+.include circuits/mixer_core.spice
+.include circuits/menhalflo_mixer.spice
 
 * SUPPLY
-* Vblock reads the block's own current, apart from the loads
+* Vblock reads the reference's own current, apart from its clients
 Vdd VDD 0 PWL(0 0 {ramp_us*1u} {vdd})
 Vblock VDD VBLOCK 0
 
-Xref VBLOCK 0 ILO ILD ISV VCAS ptat_ref
+* TOP LEVEL WITH AMMETERS ON THE REFERENCE CURRENTS
+Xref VBLOCK 0 ILOREF ILDREF ISVREF VCAS ptat_ref
+Vlo ILOREF ILO 0
+Vld ILD ILDREF 0
+Vsv ISV ISVREF 0
+Xservo VDD 0 ISV IFI VB dc_servo
+Xmixer VDD 0 LOP LON RF MODE IF ILO ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
+Xwires 0 G1 G2 LDP LDN RF IFI IF VB LOP LON wire_loads
 
-* CLIENT LOADS
-Vlo ILO LOD 0
-XNLO LOD LOD 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-Vld LDD ILD 0
-XPLD LDD LDD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-Vsv SVD ISV 0
-XPSV SVD SVD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* QUIET PORTS, HI RANGE
+Rrf RF 0 1k
+Rlop LOP 0 50
+Rlon LON 0 50
+Rmode VDD MODE 1k
+Cload IF 0 0.3p
 
-* CASCODE
-* The core pair is modelled as a sink of 12 times I_LD (60 uA in HI), so it tracks the reference.
-Ecd CD 0 VDD 0 0.5
-XMC CD VCAS CS 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
-Fcs CS 0 Vld 12
-Rcs CS 0 10Meg
-
-* step of a thousandth of the ramp keeps the 1 ms run short
+* A step of a thousandth of the ramp keeps the 1 ms run short
 .tran {ramp_us*1n+10n} {ramp_us*1u+20u}
 
 .control
@@ -37,7 +39,6 @@ let ild_ua = 1e6*i(vld)[n-1]
 let isv_ua = 1e6*i(vsv)[n-1]
 let vcas_v = v(vcas)[n-1]
 let idd_ref_ua = 1e6*(i(vblock)[n-1] - final)
-let cascode_source = v(cs)[n-1]
 
 * SETTLING
 * Settling is the last sample outside 5 %, from vectors because a failed meas would keep an old value.
@@ -55,7 +56,6 @@ echo "ild_ua = $&ild_ua"
 echo "isv_ua = $&isv_ua"
 echo "vcas_v = $&vcas_v"
 echo "idd_ref_ua = $&idd_ref_ua"
-echo "cascode source at $&cascode_source V"
 .endc
 
 .end
