@@ -9,7 +9,7 @@ hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
 recovery:
-	$(SIGNOFF) sim $(CONFIG) recovery --corner ss_cold,ff_hot --at hi=0,1 --out build/sim/recovery
+	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner ss_cold,ff_hot --at hi=0,1 --out build/sim/recovery
 
 .PHONY: typ corners mc blocks recovery test pytest signoff venv layout model sweep clean
 

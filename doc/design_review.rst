@@ -17,7 +17,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - rows function_typ, gain_hi and gain_lo (mixer bench, every corner); the shm_core block bench prints g_mix, crest_ic and r_if_kohm.
    * - R_REF sized with n V_T ln K would give 3.8 uA where 5 uA is needed, and every PTAT current with it.
      - serious
-     - R_REF is sized for 5 uA at 27 C. The kit's model gives 1.37 V_T ln 8 / R_REF rather than V_T ln 8 / R_REF, so R_REF is 14.6 kohm, not 10.8 kohm (see doc/failures/r_ref_law.md).
+     - R_REF is sized for 5 uA at 27 C. The kit's model gives 1.37 V_T ln 8 / R_REF rather than V_T ln 8 / R_REF, so R_REF is 14.6 kohm, not 10.8 kohm (design note "R_REF law on this kit").
      - rows startup_current, startup_fast and startup_slow (startup bench, iref_ua at every corner).
    * - An exponential-law model with the subthreshold slope reads the HI gain 6 to 7 dB high.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - After LO start the servo must lower VB by 70 to 150 mV, and a plain weak-inversion OTA needs about 60 us, which puts the mixer bench over its CPU budget.
      - serious
      - A degenerated lvt input pair (D of about 10) slews at about 10 mV/us with IFI at VSS. The mixer post script fails a window whose IF mean drifts by more than 1 mV between its halves.
-     - the drift check in every mixer run; the analysis time printed by each mixer run as analysis_s; the recovery bench at ss_cold and ff_hot (outside CI).
+     - the drift check in every mixer run; the analysis time printed by each mixer run as analysis_s; the recovery bench at ss_cold and ff_hot (outside CI), where the LO start settles in 9.4 to 13.0 us.
    * - A pfet_01v8 OTA pair at ss_cold leaves its tail about 7 nA of headroom current.
      - serious
      - pfet_01v8_lvt input pair with long tails in strong inversion.
@@ -50,10 +50,10 @@ The plan was reviewed before design work by readers who had only the requirement
    * - A MODE change steps the PMOS current by half and sends IFI to a rail until the servo catches up.
      - minor
      - as the fourth and fifth findings.
-     - the recovery bench (power-up with the LO running, both MODE changes) at ss_cold and ff_hot, outside CI.
+     - the recovery bench (LO start, both MODE changes) and the powerup bench at ss_cold and ff_hot, outside CI. Power-up takes up to 97 us at ss_cold and stays listed in signoff/pending.
    * - With a 40 kohm IF load the simulated HI gain at typical was 11.7 dB, under the 12 dB limit before any extraction loss.
      - serious
-     - R_LU and R_LD of 160 kohm each (R_IF of about 79 kohm) and a 30 um core (see doc/failures/gain_with_40k_load.md).
+     - R_LU and R_LD of 160 kohm each (R_IF of about 79 kohm) and a 30 um core (design note "HI gain with a 40 kohm IF load").
      - rows function_typ, gain_hi and gain_lo.
    * - Tail or mirror mismatch in the degenerated OTA becomes IF DC error multiplied by the degeneration, and the if_dc row has no mismatch samples.
      - serious

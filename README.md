@@ -28,7 +28,27 @@ The core current is PTAT, and an exponential pair's mixing transconductance is I
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (all five blocks as transistors, estimated wire loads, no extraction). They come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a fresh clone at commit 90961a4. The core is not drawn yet, so the gain rows, which the specification sets on extracted transistors, are schematic figures until the analog configuration of mixer_core runs them.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Main function, HI gain at typical | at least 12 dB | 19.1 dB | tt |
+| Conversion gain, HI range | at least 12 dB | 15.3 dB | ff_hot (19.1 at tt, 19.9 at ss_cold) |
+| Conversion gain, LO range | at least 5 dB | 13.8 dB | ff_hot (15.7 at tt, 16.1 at ss_cold) |
+| LO at 433 MHz at the IF output, below the per-gate LO | at least 30 dB | 56.0 dB | tt, worst of 20 mismatch samples |
+| Supply current, HI range | at most 400 uA | 258 uA | tt |
+| Supply current, LO range | at most 340 uA | 228 uA | tt |
+| IF output DC less half the supply, both ranges | within 40 mV | -3.5 mV | ff_hot, LO range |
+| IF output DC, HI range, mismatch | within 40 mV | 7.5 mV | tt, worst of 20 samples |
+| DC servo phase margin, both ranges | at least 45 deg | 62.3 deg | ss_cold, HI range |
+| PTAT reference settling, 1 us ramp | at most 10 us | 1.0 us | ss_cold |
+| PTAT reference settling, 1 ms ramp | at most 1010 us | 845 us | ss_cold |
+| PTAT reference current | at least 1 uA | 3.7 uA | ss_cold |
+| Model against transistors, HI gain | within 1 dB | not built | |
+| RF amplitude at 1 dB compression (stretch, model) | at least 10 mV | not built | |
+| LO feedthrough (stretch) | at least 40 dB | 56.0 dB | tt, worst of 20 samples |
+
+signoff/pending holds what is not met or not built, and the Design review note in doc/ says which test or run covers each finding of the review.
 
 ## Commands
 

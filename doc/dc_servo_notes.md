@@ -31,7 +31,7 @@ With I/G_m = 0.51 V this predicts a sigma of about 5 mV.
 
 The slope for a 0.5 V step is bounded by G_m * 0.5 V / C_C, which is 9 mV/us at G_m = 0.71 uS. Reaching 10 mV/us at a 0.5 V step therefore needs a G_m/C_C at the crossover limit, and we kept G_m slightly lower. With IFI at a rail (the LO start drives it to VSS) the OTA slews at 10 to 18 mV/us, so a 150 mV step of VB recovers in about 15 us.
 
-The offset was estimated outside signoff with plain ngspice on decks in /tmp/dc_servo, using the kit's `tt_mm` section (MC_MM_SWITCH = 1) at 1.8 V and 27 C. Each deck holds 20 independent OTA instances, each closed around a linear stand-in of the core (gain -60 through the 40 kohm load, VB near 0.45 V), and we ran seeds 1 and 2. The IFI error against VDD/2 over the 40 samples had a mean of -4.8 mV and a sigma of 4.2 mV, and the worst sample was -14.3 mV. The VREF divider alone gave a sigma of 0.6 mV.
+The offset was estimated outside signoff with plain ngspice decks that are not kept in the repository, using the kit's `tt_mm` section (MC_MM_SWITCH = 1) at 1.8 V and 27 C. Each deck holds 20 independent OTA instances, each closed around a linear stand-in of the core (gain -60 through the 40 kohm load, VB near 0.45 V), and we ran seeds 1 and 2. The IFI error against VDD/2 over the 40 samples had a mean of -4.8 mV and a sigma of 4.2 mV, and the worst sample was -14.3 mV. The VREF divider alone gave a sigma of 0.6 mV.
 
 The OTA has a finite DC gain (about 40 with the series mirror), so the IF error also moves with the VB that the core needs. We swept the stand-in's working point with no mismatch, in plain ngspice with the kit's tt, ss and ff sections (nominal resistors and capacitors) and a fixed 2.5 uA ISV:
 
@@ -72,5 +72,11 @@ G_m/C_C assumes the nominal 39.6 pF, so the ss_cold and ff_hot ratios are about 
 ## Open items
 
 - The up slew at ss_cold is 7.3 mV/us at both a 0.5 V step and the rail. With IFI high the IFI-side tail must lift its source node by about I R_S to push its current through R_S, and at 1.7 V there is no room, so that tail falls into triode. The down direction, which the LO start needs, holds 10 mV/us at the rail. Slew-assist devices were not tried.
-- The loop crossover and phase margin were not simulated here. The series mirror puts about 4 pF of gate on DA, and an AC run at tt (plain ngspice, VB held) shows the OTA transconductance 14 % down and 20 degrees late at 180 kHz. With the integrator and the 3 MHz and 10 MHz poles that leaves a margin near 65 degrees by hand, and the servo_loop bench must confirm it. If it falls short, the single L = 20 um mirror (about 5 degrees) is the fallback at the cost of the gain noted above.
-- The crossing corners and a PTAT ISV from the real ptat_ref were not run.
+- The crossing corners were not run on the ota bench.
+- After power-up the servo must raise VB from 0 V, which the slow up direction makes long at ss_cold (the powerup bench).
+
+## In the whole mixer
+
+The series mirror puts about 4 pF of gate on DA, and an AC run at tt (plain ngspice, VB held) showed the OTA transconductance 14 % down and 20 degrees late at 180 kHz. The servo_loop bench, with the real core, load and ptat_ref, gives a phase margin of 62 to 73 degrees and a crossover of 94 to 161 kHz over the three corners and both ranges (signoff run of the fresh clone at commit 90961a4, schematic, loop without the LO).
+
+The project row if_dc_mismatch (same run, 20 mismatch samples at tt in the HI range, ISV from the real ptat_ref) gave IF DC errors from -4.6 to +7.5 mV.

@@ -24,9 +24,9 @@ All figures are from the schematic (kit models, no extraction), with the wire lo
 | ss_cold (1.7 V, -40 C, R and C high) | 128.4 | 4.73 | 8.4 | 133.7 |
 | ff_hot (1.9 V, 85 C, R and C low) | 185.7 | 4.46 | 6.4 | 191.0 |
 
-The lowest x is at ff_hot, not at ss_cold as the plan expected. The LO amplitude follows the tail current almost exactly (from tt it rises by 1.155 at ff_hot while the tail rises by 1.159), and the high and low passives nearly cancel. The tail is not quite PTAT, though. It gives 30.5 x I_LO at ff_hot, 31.4 at tt and 32.8 at ss_cold, so x falls by about 3 % from tt to ff_hot and rises by about 3 % at ss_cold.
+The lowest x is at ff_hot, not at ss_cold as the architecture expected. The LO amplitude follows the tail current almost exactly (from tt it rises by 1.155 at ff_hot while the tail rises by 1.159), and the high and low passives nearly cancel. The tail is not quite PTAT, though. It gives 30.5 x I_LO at ff_hot, 31.4 at tt and 32.8 at ss_cold, so x falls by about 3 % from tt to ff_hot and rises by about 3 % at ss_cold.
 
-We also ran the crossings once in plain ngspice decks under /tmp, with the same cells, sources and wire loads and the kit's `ngbehavior=hsa`. These figures are the 433 MHz amplitude at G1 alone, and they are not from the bench itself.
+We also ran the crossings once in plain ngspice decks that are not kept in the repository, with the same cells, sources and wire loads and the kit's `ngbehavior=hsa`. These figures are the 433 MHz amplitude at G1 alone, and they are not from the bench itself.
 
 | Crossing | LO at G1 (mV) | x | LDP minimum (V) | Tail (uA) |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ ptat_ref is a beta multiplier with K = 8. The unit device XM1 (nfet_01v8 W=20 L=
 
 We did not cascode the core. At ss_cold the PMOS diode needs about 1.26 V of source-gate voltage, which leaves N2 at 0.44 V, so there is no room for a PMOS cascode. The long devices (L = 1 um NMOS, 2 um PMOS) keep I_LO within 2.4 % from 1.7 to 1.9 V at tt.
 
-The plan sized R_REF from I_REF = V_T ln 8 / R_REF, which gives 10.8 kohm. With this value the schematic ran at 6.87 uA at tt, not 5 uA. The drop across R_REF was 74 mV against 54 mV for V_T ln 8. We made both devices four times wider (deeper weak inversion), and the ratio only fell from 1.38 to 1.29 (plain ngspice runs, without the compatibility mode described below). Most of the excess therefore comes from the kit's BSIM4 model and not from moderate inversion. In that model the body effect in weak inversion is weaker than the n - 1 that would cancel the slope at the source. With the sizes used, the law that we measured is I_REF = 1.37 V_T ln 8 / R_REF. R_REF is 14.6 kohm (res_high_po W=0.69 L=29.9, head included), which gives 5.03 uA at tt. We kept the 5 uA target and not the 10.8 kohm value, because every client's budget and the LO swing assume 5 uA. This goes against finding 2 of the design review. The old 14 kohm value would have been close to right on this kit.
+The architecture sized R_REF from I_REF = V_T ln 8 / R_REF, which gives 10.8 kohm. With this value the schematic ran at 6.87 uA at tt, not 5 uA. The drop across R_REF was 74 mV against 54 mV for V_T ln 8. We made both devices four times wider (deeper weak inversion), and the ratio only fell from 1.38 to 1.29 (plain ngspice runs, without the compatibility mode described below). Most of the excess therefore comes from the kit's BSIM4 model and not from moderate inversion. In that model the body effect in weak inversion is weaker than the n - 1 that would cancel the slope at the source. With the sizes used, the law that we measured is I_REF = 1.37 V_T ln 8 / R_REF. R_REF is 14.6 kohm (res_high_po W=0.69 L=29.9, head included), which gives 5.03 uA at tt. We kept the 5 uA target and not the 10.8 kohm value, because every client's budget and the LO swing assume 5 uA. This goes against finding 2 of the design review. The old 14 kohm value would have been close to right on this kit.
 
 While N1 is low, the long pull-up XMS3 (pfet W=0.42 L=10, gate on N1) lifts KICK, and XMS1 draws current from the PMOS diode. Once N1 rises, XMS2 (a copy of XM1 at a quarter of its width) pulls KICK to a few mV, and XMS3 falls to about 0.1 uA because its own gate is now at N1. KICK settles at 0.7 mV (ss_cold), 4.7 mV (tt) and 12 mV (ff_hot), so XMS1 is off.
 
@@ -12,7 +12,7 @@ We removed XMS1 to test that the branch is needed. At tt the reference then stay
 
 XMVP feeds 2.5 uA into the replica XMVR (nfet_01v8 W=1 L=0.15, 2.5 uA/um against 3 uA/um in the cascode in HI and 1.5 uA/um in LO), which is stacked on R_VC (res_high_po W=0.69 L=223, about 106 kohm). R_VC and R_REF are of the same material, so the drop on R_VC is a fixed multiple of V_T. A 1 pF MIM capacitor holds VCAS against the cascode's Cgs at the LO frequencies.
 
-VCAS comes out near 1.01 V and not the 0.85 V of the plan. With its source at 0.27 V (body effect included), the cascode at 60 uA needs 0.74 V of gate-source voltage. A VCAS of 0.85 V would leave only about 0.1 V across the core pair.
+VCAS comes out near 1.01 V and not the 0.85 V of the architecture. With its source at 0.27 V (body effect included), the cascode at 60 uA needs 0.74 V of gate-source voltage. A VCAS of 0.85 V would leave only about 0.1 V across the core pair.
 
 Because the drop is PTAT, the cascode source is not inside 0.25 to 0.3 V at every corner. In HI it is 0.230 V (ss_cold), 0.273 V (tt) and 0.330 V (ff_hot). In LO it is 24 to 36 mV higher (0.255, 0.304 and 0.366 V). The saturation voltage of the core pair also scales with V_T, so the margin in units of V_T stays about the same. To reach 0.25 V at ss_cold, R_VC must be about 9 % longer (L = 243), which puts ff_hot LO near 0.40 V.
 
