@@ -35,6 +35,9 @@ Xwires 0 G1 G2 LDP LDN RF IFC IF VB LOP LON wire_loads
 .save v(g1) v(g2) v(tk) v(vdd) i(vcore) i(vload)
 
 .control
+* Peak amplitude of one tone over whole periods of the window
+define tone(wave, hz, at) 2 * sqrt(mean(wave * cos(2 * pi * hz * at))^2 + mean(wave * sin(2 * pi * hz * at))^2)
+
 * R_IF WITHOUT THE LO
 op
 let half = v(vdd) / 2 + 0.01
@@ -94,12 +97,9 @@ let count = length(time)
 let t = time[0, count - 2] - time[0]
 let core = -i(vcore)[0, count - 2]
 let gate = v(g1)[0, count - 2]
-let w_if = 2 * pi * 2e6
-let w_rf = 2 * pi * 868e6
-let w_lo = 2 * pi * 433e6
-let i_if = 2 * sqrt(mean(core * cos(w_if * t))^2 + mean(core * sin(w_if * t))^2)
-let v_rf = 2 * sqrt(mean(gate * cos(w_rf * t))^2 + mean(gate * sin(w_rf * t))^2)
-let v_lo = 2 * sqrt(mean(gate * cos(w_lo * t))^2 + mean(gate * sin(w_lo * t))^2)
+let i_if = tone(core, 2e6, t)
+let v_rf = tone(gate, 868e6, t)
+let v_lo = tone(gate, 433e6, t)
 let g_mix_ms = 1e3 * i_if / v_rf
 let k_rf = v_rf / 1m
 let i_mean_ua = 1e6 * mean(core)
@@ -130,8 +130,7 @@ linearize i(vcore)
 let count = length(time)
 let t = time[0, count - 2] - time[0]
 let core = -i(vcore)[0, count - 2]
-let w_if = 2 * pi * 2e6
-let g_core = 2 * sqrt(mean(core * cos(w_if * t))^2 + mean(core * sin(w_if * t))^2) / 10m
+let g_core = tone(core, 2e6, t) / 10m
 let r_if_lo_kohm = 1 / (1 / $r_if + g_core - $g_core_dc) / 1e3
 echo "r_if_lo_kohm = $&r_if_lo_kohm"
 .endc

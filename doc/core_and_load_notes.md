@@ -6,7 +6,7 @@ The IF load is a pfet_01v8 mirror of 6 x I_LD per half (two halves of 24 fingers
 
 ## Operating point with the LO running
 
-We hold IFI at VDD/2 in the shm_core bench, drive the core with the real LO driver and bias, and set VB so that the mean core current equals the PMOS current. The table comes from that bench through `signoff sim signoff/mixer.toml shm_core` at each corner, on the schematic.
+We hold IFI at VDD/2 in the shm_core bench, drive the core with the real LO driver and bias, and set VB so that the mean core current equals the PMOS current. The table comes from that bench through `signoff sim signoff/mixer.toml shm_core` at each corner, on the schematic, at commit 8348392.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
