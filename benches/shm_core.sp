@@ -32,7 +32,7 @@ Vload IFL 0 {vdd/2}
 Cload IF 0 0.3p
 Xwires 0 G1 G2 LDP LDN RF IFC IF VB LOP LON wire_loads
 
-.save v(g1) v(g2) v(tk) v(vdd) i(vcore) i(vload)
+.save v(g1) v(g2) v(tk) i(vcore) i(vload)
 
 .control
 * Peak amplitude of one tone over whole periods of the window
@@ -40,8 +40,6 @@ define tone(wave, hz, at) 2 * sqrt(mean(wave * cos(2 * pi * hz * at))^2 + mean(w
 
 * R_IF WITHOUT THE LO
 op
-let half = v(vdd) / 2 + 0.01
-set offset = "$&half"
 let tk = v(tk)
 set kelvin = "$&tk"
 let itot = i(vload)
@@ -108,7 +106,6 @@ let crest_ic = maximum(core) / ($ispec / 2)
 let r_if_kohm = $r_if / 1e3
 let x_lo = v_lo / ($n_slope * $vt)
 let lo_gate_mv = 1e3 * v_lo
-set i_mean = "$&i_mean_ua"
 
 echo "g_mix_ms = $&g_mix_ms"
 echo "k_rf = $&k_rf"
