@@ -1,6 +1,13 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/mixer_core.mag
+EXTRACTED := build/extracted/mixer_core_merged.spice
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 CONFIG := signoff/mixer.toml
+CROSSINGS := signoff/crossings/mixer_crossings.toml
+CROSSING_CORNERS := ss_cold_1v9,ss_cold_low_rc,ff_hot_1v7,ff_hot_high_rc,slown_fastp_hot,slown_fastp_cold,fastn_slowp_hot,fastn_slowp_cold
 MODE ?= HI
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -8,10 +15,17 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-recovery:
-	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner ss_cold,ff_hot --at hi=0,1 --out build/sim/recovery
+.PHONY: help mode typ corners mc blocks crossings recovery draw extract layout layout-png test pytest signoff venv model sweep clean
 
-.PHONY: typ corners mc blocks recovery test pytest signoff venv layout model sweep clean
+help:
+	@echo "make typ MODE=HI|LO   whole mixer at typical (about 3 minutes of CPU)"
+	@echo "make corners          whole mixer and IF response at the CI corners, both ranges"
+	@echo "make mc MODE=HI|LO    whole mixer over 20 fixed-seed mismatch samples at typical"
+	@echo "make blocks           block benches at typical"
+	@echo "make crossings        block benches and the whole mixer at the crossings (hours of CPU)"
+	@echo "make recovery         LO start, MODE changes and power-up at the CI corners (hours of CPU)"
+	@echo "make layout           draw mixer_core, DRC, LVS and its row, then the mixer at tt on the extracted core"
+	@echo "make test             measurement tests and signoff on every configuration (the CI command)"
 
 venv: build/venv/bin/python3
 
@@ -19,15 +33,17 @@ build/venv/bin/python3: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q -r requirements.txt
 
-typ:
+mode:
 	@test -n "$(HI_VALUE)" || { echo "MODE must be HI or LO"; exit 2; }
+
+typ: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 0 --out build/sim/typ_$(MODE)
 
-corners:
-	$(SIGNOFF) sim $(CONFIG) mixer --corner tt,ss_cold,ff_hot --at hi=0,1 --samples 0 --out build/sim/corners
+corners: extract
+	$(SIGNOFF) sim $(CONFIG) mixer if_response --corner tt,ss_cold,ff_hot,fs_hot --at hi=0,1 --samples 0 --out build/sim/corners
 
-mc:
-	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=1 --samples 20 --out build/sim/mc
+mc: mode extract
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 20 --out build/sim/mc_$(MODE)
 
 blocks:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp_us=1 --out build/sim/startup
@@ -36,7 +52,38 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) shm_core --corner tt --out build/sim/shm_core
 	$(SIGNOFF) sim $(CONFIG) servo_loop --corner tt --at hi=0,1 --out build/sim/servo_loop
 
-test: venv
+crossings: extract
+	$(SIGNOFF) sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) --at ramp_us=1 --out build/sim/crossings/startup
+	$(SIGNOFF) sim $(CROSSINGS) ota lo_driver shm_core --corner $(CROSSING_CORNERS) --out build/sim/crossings/blocks
+	$(SIGNOFF) sim $(CROSSINGS) servo_loop mixer if_response --corner $(CROSSING_CORNERS) --at hi=0,1 --samples 0 --out build/sim/crossings/mixer
+
+$(LAYOUT): layout/mixer_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s build/layout/mixer_core.gds || { echo "draw: Magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+draw: $(LAYOUT)
+
+# signoff extracts one device per finger. The whole-mixer benches run the same netlist with each
+# finger group as one instance (m and mult), which keeps every capacitance and cuts the CPU time
+# by about three.
+$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py layout/mixer_core.spice $(wildcard circuits/*.spice)
+	$(SIGNOFF) extract signoff/mixer_core.toml mixer_core
+	python3 layout/merge_fingers.py build/extracted/mixer_core.spice $@
+
+extract: $(EXTRACTED)
+
+layout: extract
+	$(SIGNOFF) run signoff/mixer_core.toml
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=1 --samples 0 --out build/sim/layout_tt
+
+layout-png: draw
+	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+
+recovery: extract
+	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner tt,ss_cold,ff_hot,fs_hot --at hi=0,1 --out build/sim/recovery
+
+test: venv extract
 	$(MAKE) pytest signoff
 
 pytest:
@@ -45,7 +92,7 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-layout model sweep:
+model sweep:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,4 +1,7 @@
 lo_driver block bench
+
+.include circuits/lo_driver.spice
+.include circuits/shm_core.spice
 Vdd VDD 0 {vdd}
 Xdrv VDD 0 ILO LOP LON LDP LDN lo_driver
 Xcore 0 LDP LDN RF VB VCAS IFI G1 G2 shm_core
@@ -33,6 +36,12 @@ Cbn LDN 0 8f
 .save v(G1) v(G2) v(TK) i(Vdd)
 
 .control
+* TAIL RATIO WITHOUT THE LO
+* The tail and its reference are the same finger, so the ratio should hold 32 over the corners.
+op
+let tail_ratio = @m.xdrv.xmtail.msky130_fd_pr__nfet_01v8[id] / @m.xdrv.xmref.msky130_fd_pr__nfet_01v8[id]
+echo "tail_ratio = $&tail_ratio"
+
 * Settle 400 ns, then one 1 us window, which holds whole periods of 433 and 866 MHz.
 tran 10p 1.4u 0.4u 10p
 linearize v(G1) v(G2) v(TK) i(Vdd)

@@ -1,7 +1,7 @@
 menhalflo-mixer whole-circuit transient, one range
 
-.include circuits/mixer_core.spice
 .include circuits/menhalflo_mixer.spice
+.include benches/mixer_dut.inc
 
 * SUPPLY AND RANGE
 Vdd VDD 0 {vdd}
@@ -12,22 +12,28 @@ Rmode MODEDRIVE MODE 1k
 Vrf RFOPEN 0 SIN(0 1m 868e6)
 Rrf RFOPEN RF 1k
 
-* LO, 0.4 V PEAK DIFFERENTIAL FROM 100 OHM
-Vlop LOPOPEN 0 SIN(0 0.2 433e6)
-Vlon LONOPEN 0 SIN(0 -0.2 433e6)
-Rlop LOPOPEN LOP 50
-Rlon LONOPEN LON 50
-
-Xdut VDD 0 RF LOP LON MODE IF menhalflo_mixer
-Cload IF 0 0.3p
-
 .save v(if) v(xdut.g1) v(xdut.g2) i(vdd)
+.save @m.xdut.xref.xmlo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmld.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xref.xmsv.msky130_fd_pr__nfet_01v8[id] v(xdut.vb)
 
 .control
-* The servo settles for 16 us after the LO starts, and only the 2 us window after it is kept.
-* The 60 ps ceiling gives 19 steps per RF period and moves the gain by 0.02 dB against 40 ps.
-tran 25p 18u 16u 60p
+* The servo settles for 20 us after the LO starts, and only the 2 us window after it is kept.
+* The 100 ps ceiling moves the gain by 0.04 dB against 60 ps (tt, HI).
+tran 25p 22u 20u 100p
 rusage time
+
+* PTAT REFERENCE OUTPUTS AND CORE BIAS
+meas tran ilo avg @m.xdut.xref.xmlo.msky130_fd_pr__pfet_01v8[id]
+meas tran ild avg @m.xdut.xref.xmld.msky130_fd_pr__nfet_01v8[id]
+meas tran isv avg @m.xdut.xref.xmsv.msky130_fd_pr__nfet_01v8[id]
+meas tran vb_v avg v(xdut.vb)
+let ilo_ua = 1e6 * ilo
+let ild_ua = 1e6 * ild
+let isv_ua = 1e6 * isv
+echo "ilo_ua = $&ilo_ua"
+echo "ild_ua = $&ild_ua"
+echo "isv_ua = $&isv_ua"
+
 linearize v(if) v(xdut.g1) v(xdut.g2) i(vdd)
 let if = v(if)
 let gate1 = v(xdut.g1)

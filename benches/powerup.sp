@@ -1,20 +1,13 @@
 menhalflo-mixer power-up with the LO running
 
-.include circuits/mixer_core.spice
 .include circuits/menhalflo_mixer.spice
+.include benches/mixer_dut.inc
 
 * SUPPLY RAMP OF 1 US, LO ALREADY RUNNING
 Vdd VDD 0 PWL(0 0 1u {vdd})
 Vmode MODEDRIVE 0 PWL(0 0 1u {hi*vdd})
 Rmode MODEDRIVE MODE 1k
 Rrf RF 0 1k
-Vlop LOPOPEN 0 SIN(0 0.2 433e6)
-Vlon LONOPEN 0 SIN(0 -0.2 433e6)
-Rlop LOPOPEN LOP 50
-Rlon LONOPEN LON 50
-
-Xdut VDD 0 RF LOP LON MODE IF menhalflo_mixer
-Cload IF 0 0.3p
 
 .save v(if) v(vdd) v(xdut.vb)
 

@@ -1,7 +1,7 @@
 menhalflo-mixer recovery from LO start and from both MODE changes
 
-.include circuits/mixer_core.spice
 .include circuits/menhalflo_mixer.spice
+.include benches/mixer_dut.inc
 
 * EVENTS
 * The LO starts at 0 from the LO-off operating point, the other range at 30 us, back at 60 us.
@@ -11,13 +11,6 @@ Rmode MODEDRIVE MODE 1k
 
 * QUIET RF, RUNNING LO
 Rrf RF 0 1k
-Vlop LOPOPEN 0 SIN(0 0.2 433e6)
-Vlon LONOPEN 0 SIN(0 -0.2 433e6)
-Rlop LOPOPEN LOP 50
-Rlon LONOPEN LON 50
-
-Xdut VDD 0 RF LOP LON MODE IF menhalflo_mixer
-Cload IF 0 0.3p
 
 .save v(if) v(vdd)
 

@@ -1,6 +1,5 @@
 menhalflo-mixer DC servo loop gain, broken at VB
 
-.include circuits/mixer_core.spice
 .include circuits/menhalflo_mixer.spice
 
 * SUPPLY AND RANGE
@@ -18,9 +17,9 @@ Cload IF 0 0.3p
 * TOP LEVEL WITH THE LOOP OPEN AT VB
 * The servo's own supply runs through Vota so that its current can be read.
 Xref VDD 0 ILO ILD ISV VCAS ptat_ref
-Xservo VDDOTA 0 ISV IFI VBOTA dc_servo
+Xservo VDDOTA 0 ISV IFI VBOTA MODE dc_servo
 Xmixer VDD 0 LOP LON RF MODE IF ILO ILD VCAS VBCORE IFI LDP LDN G1 G2 mixer_core
-Xwires 0 G1 G2 LDP LDN RF IFI IF VBCORE LOP LON wire_loads
+Xwires 0 RF IFI IF VBCORE LOP LON wire_loads
 
 * INJECTION
 * Voltage and current injections in two runs give the exact return ratio, because the
@@ -34,6 +33,8 @@ let ifi_op = v(ifi)
 let vb_op = v(vbota)
 let ota_idd = i(vota) * 1e6
 let tail_room = v(vdd) - v(xservo.sa)
+let ota_tail_ratio = 7 * @m.xservo.xta.msky130_fd_pr__pfet_01v8[id] / @m.xservo.xmr.msky130_fd_pr__pfet_01v8[id]
+let vcas_ratio = @m.xref.xmvp.msky130_fd_pr__pfet_01v8[id] / @m.xref.xm4.msky130_fd_pr__pfet_01v8[id]
 
 ac dec 40 100 1g
 let va = v(vbota)
@@ -62,5 +63,7 @@ echo "ifi_op_v = $&op1.ifi_op"
 echo "vb_op_v = $&op1.vb_op"
 echo "ota_idd_ua = $&op1.ota_idd"
 echo "ota_tail_room_v = $&op1.tail_room"
+echo "ota_tail_ratio = $&op1.ota_tail_ratio"
+echo "vcas_ratio = $&op1.vcas_ratio"
 .endc
 .end

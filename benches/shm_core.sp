@@ -1,5 +1,8 @@
 shm_core block bench, HI range: g_mix, k_RF, crest inversion, R_IF and the large-signal slope
 
+.include circuits/lo_driver.spice
+.include circuits/shm_core.spice
+.include circuits/if_load.spice
 .include circuits/menhalflo_mixer.spice
 
 Vdd VDD 0 {vdd}
@@ -10,7 +13,7 @@ Rtk TK 0 1g
 
 * BIAS AND LO DRIVE
 Xref VDD 0 ILO ILD ISV VCAS ptat_ref
-XMsv ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=20 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMsv ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vlop LOPOPEN 0 SIN(0 0.2 433e6)
 Vlon LONOPEN 0 SIN(0 -0.2 433e6)
 Rlop LOPOPEN LOP 50
@@ -30,7 +33,18 @@ Vprobe IFC IFX DC 0 SIN(0 0 2e6)
 Xload VDD 0 ILD VDD IFL IF if_load
 Vload IFL 0 {vdd/2}
 Cload IF 0 0.3p
-Xwires 0 G1 G2 LDP LDN RF IFC IF VB LOP LON wire_loads
+Xwires 0 RF IFC IF VB LOP LON wire_loads
+
+* CORE WIRING
+* The schematic blocks have no wiring of their own: the gate and driver nets carry estimates,
+* and the coupling capacitors' bottom plates (metal3 over field) sit on LDP, LDN and RF.
+Cg1 G1 0 20f
+Cg2 G2 0 20f
+Cwp LDP 0 23f
+Cwn LDN 0 23f
+Crf RF 0 9f
+Clop LOP 0 5f
+Clon LON 0 5f
 
 .save v(g1) v(g2) v(tk) i(vcore) i(vload)
 
@@ -40,6 +54,8 @@ define tone(wave, hz, at) 2 * sqrt(mean(wave * cos(2 * pi * hz * at))^2 + mean(w
 
 * R_IF WITHOUT THE LO
 op
+let half_ratio = @m.xload.xmpa.msky130_fd_pr__pfet_01v8[id] / @m.xload.xmpr.msky130_fd_pr__pfet_01v8[id]
+echo "half_ratio = $&half_ratio"
 let tk = v(tk)
 set kelvin = "$&tk"
 let itot = i(vload)

@@ -1,6 +1,5 @@
 ptat_ref start-up bench with the real clients
 
-.include circuits/mixer_core.spice
 .include circuits/menhalflo_mixer.spice
 
 * SUPPLY
@@ -13,9 +12,9 @@ Xref VBLOCK 0 ILOREF ILDREF ISVREF VCAS ptat_ref
 Vlo ILOREF ILO 0
 Vld ILD ILDREF 0
 Vsv ISV ISVREF 0
-Xservo VDD 0 ISV IFI VB dc_servo
+Xservo VDD 0 ISV IFI VB MODE dc_servo
 Xmixer VDD 0 LOP LON RF MODE IF ILO ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
-Xwires 0 G1 G2 LDP LDN RF IFI IF VB LOP LON wire_loads
+Xwires 0 RF IFI IF VB LOP LON wire_loads
 
 * QUIET PORTS, HI RANGE
 Rrf RF 0 1k
@@ -38,6 +37,9 @@ let iref_ua = 1e6*final
 let ild_ua = 1e6*i(vld)[n-1]
 let isv_ua = 1e6*i(vsv)[n-1]
 let vcas_v = v(vcas)[n-1]
+let ilo_pin_v = v(ilo)[n-1]
+let ild_pin_v = v(ild)[n-1]
+let isv_pin_v = v(isv)[n-1]
 let idd_ref_ua = 1e6*(i(vblock)[n-1] - final)
 
 * SETTLING
@@ -55,6 +57,9 @@ echo "iref_ua = $&iref_ua"
 echo "ild_ua = $&ild_ua"
 echo "isv_ua = $&isv_ua"
 echo "vcas_v = $&vcas_v"
+echo "ilo_pin_v = $&ilo_pin_v"
+echo "ild_pin_v = $&ild_pin_v"
+echo "isv_pin_v = $&isv_pin_v"
 echo "idd_ref_ua = $&idd_ref_ua"
 .endc
 

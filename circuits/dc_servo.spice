@@ -1,8 +1,9 @@
-.subckt dc_servo VDD VSS ISV IFI VB
+.subckt dc_servo VDD VSS ISV IFI VB MODE
 
 * BIAS REFERENCE
-* seven tail units in one device, so each tail carries a seventh of the ISV current
-XMR ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=20 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* seven tail units, so each tail carries a seventh of the ISV current. The units are copies of
+* one finger, so that the reference and the tails fall in the same bin of the kit.
+XMR ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SPLIT TAILS
 * long and in strong inversion to match, Vdsat about 0.15 V against 0.25 V of room at ss_cold
@@ -12,19 +13,24 @@ XTB SB ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.5
 * INPUT PAIR
 * low-threshold devices in their own wells, which keeps Vsg near 0.6 V at ss_cold
 XPA DA IFI SA SA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPB VB VREF SB SB sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPB VBO VREF SB SB sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * DEGENERATION
-* about 2.5 Mohm sets D near 10 and Gm near 0.7 uS
-XRS1 SA SMID VSS sky130_fd_pr__res_high_po W=0.35 L=1250
-XRS2 SMID SB VSS sky130_fd_pr__res_high_po W=0.35 L=1250
+* About 5 Mohm sets D near 20 and Gm near 0.37 uS, which keeps the HI-range loop crossover near
+* 80 kHz now that the cascode has raised R_IF and the core gain with it. The LO range halves the
+* core current and the loop gain, so MODE low shorts the middle half of R_S to double Gm there.
+XRS1 SA SA2 VSS sky130_fd_pr__res_high_po W=0.35 L=1250
+XRS2 SA2 SMID VSS sky130_fd_pr__res_high_po W=0.35 L=1250
+XRS3 SMID SB2 VSS sky130_fd_pr__res_high_po W=0.35 L=1250
+XRS4 SB2 SB VSS sky130_fd_pr__res_high_po W=0.35 L=1250
+XSWR SA2 MODE SB2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR LOAD
 * moderate inversion keeps VB working down to about 0.2 V.
 * Two L = 20 um devices in series give the output resistance that one device of the longest bin lacks.
 XNA1 DA DA NMA VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNA2 NMA DA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XNB1 VB DA NMB VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XNB1 VBO DA NMB VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNB2 NMB DA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * REFERENCE DIVIDER
@@ -32,8 +38,30 @@ XNB2 NMB DA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.
 XRU VDD VREF VSS sky130_fd_pr__res_high_po W=0.35 L=970
 XRD VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=970
 
+* SLEW ASSIST, DOWN
+* Off near balance. Once IFI falls below about 0.35 to 0.6 V (LO start, MODE to LO), DET rises and
+* XAS pulls the compensation node down at about 50 mV/us, far faster than the OTA's 10 mV/us.
+XAP DET ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XAN DET IFI VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=4 mult=4 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XAS VBO DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SLEW ASSIST, UP
+* DA falls once the IFI-side device carries under a tenth of its balance current, which takes IFI
+* about 0.45 V above VREF (power-up, MODE to HI). DETU then rises and the follower XUS lifts the
+* compensation node.
+XBP DETU ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBN DETU DA VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XUS VDD DETU VBO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * COMPENSATION
 * 22 plates of 30 um square, the largest the generator draws
-XCC VB VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=22
+XCC VBO VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=22
+
+* OUTPUT FILTER
+* 150 kohm into 1.3 pF and the gates behind R_B put a pole near 400 kHz, which cuts the loop gain
+* at the IF. Without it the OTA's mirror lag turns the loop's small residue at 1.5 to 2.5 MHz
+* into a tilt of 0.1 to 0.2 dB across the IF band.
+XRX VBO VB VSS sky130_fd_pr__res_high_po W=0.35 L=150
+XCX VB VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 .ends dc_servo

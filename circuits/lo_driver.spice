@@ -1,17 +1,19 @@
 .subckt lo_driver VDD VSS ILO LOP LON LDP LDN
 
 * REFERENCE AND TAIL
-* L = 1 um for matching and output resistance, and a short drain on the common-source node
+* L = 1 um for matching and output resistance, and a short drain on the common-source node.
+* Every multi-finger device is written as m copies of one finger, because the kit bins a device by
+* its total width while the extracted layout holds one device per finger.
 XMREF ILO ILO VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 33 reference fingers give 32 x I_LO. The extra finger makes up the channel-length
 * modulation between the reference at 0.8 V of drain and the tail at 0.4 V.
-XMTAIL SRC ILO VSS VSS sky130_fd_pr__nfet_01v8 W=33 L=1 nf=33 ad=4.93 as=4.93 pd=27.9 ps=27.9
+XMTAIL SRC ILO VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=33 mult=33 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
 * LIMITING PAIR
 * 16 fingers of 1 um switch fully on 0.4 V of differential input and keep the source node small
-XMP LDN GP SRC VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=16 ad=2.32 as=2.61 pd=12.6 ps=16.2
-XMN LDP GN SRC VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=16 ad=2.32 as=2.61 pd=12.6 ps=16.2
+XMP LDN GP SRC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XMN LDP GN SRC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
 * LOADS
 * 5 kohm each

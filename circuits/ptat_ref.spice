@@ -24,11 +24,11 @@ XMLD ILD N1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=11.1
 XMSV ISV N1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 
 * CASCODE BIAS
-XMVP VCAS N2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=5.58 ps=5.58
-* 2.5 uA/um, between the cascode's 3 uA/um in HI and 1.5 uA/um in LO
+* a copy of XM4 in the same bin, 5 uA
+XMVP VCAS N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+* 5 uA/um, between the cascode's 6 uA/um in HI and 3 uA/um in LO
 XMVR VCAS VCAS SV VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* 106 kohm, 0.26 V at 2.5 uA, which puts the cascode source near 0.27 V in HI
-XRVC SV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=223
+XRVC SV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=150
 * about 1 pF, holds the gate against the cascode's own Cgs at 433 and 866 MHz
 XCVC VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 

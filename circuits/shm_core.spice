@@ -2,12 +2,13 @@
 
 * MIXING PAIR
 * W = 30 um sits at the gain maximum: wider lowers the crest inversion but loses more in LO swing and k_RF
-XM1 SUM G1 VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
-XM2 SUM G2 VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3
+XM1 SUM G1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=6 mult=6 ad=0.725 as=0.967 pd=5.29 ps=7.05
+XM2 SUM G2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=6 mult=6 ad=0.725 as=0.967 pd=5.29 ps=7.05
 
 * CASCODE
-* wide enough to keep its gate-source voltage low, so the pair keeps about 0.25 V of drain voltage
-XM3 IFI VCAS SUM VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+* 10 um puts little drain capacitance on IFI. L = 0.35 um cuts the cascode's own output
+* conductance fivefold against L = 0.15 um, which at ff_hot had held R_IF near 30 kohm.
+XM3 IFI VCAS SUM VSS sky130_fd_pr__nfet_01v8 W=5 L=0.35 nf=1 m=2 mult=2 ad=0.725 as=1.09 pd=5.29 ps=7.9
 
 * LO COUPLING
 * top plate at the gate, so the bottom-plate load falls on the driver
@@ -19,8 +20,9 @@ XCRF1 G1 RF sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCRF2 G2 RF sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * GATE BIAS
-* 120 kohm is over twenty times the gate-node impedance at 433 MHz
-XRB1 VB G1 VSS sky130_fd_pr__res_high_po W=0.35 L=129
-XRB2 VB G2 VSS sky130_fd_pr__res_high_po W=0.35 L=129
+* About 35 kohm, fifty times the gate-node impedance at 433 MHz. A longer R_B puts the gate pole
+* near the IF, where its lag in the servo loop tilts the IF response.
+XRB1 VB G1 VSS sky130_fd_pr__res_high_po W=0.35 L=35
+XRB2 VB G2 VSS sky130_fd_pr__res_high_po W=0.35 L=35
 
 .ends shm_core

@@ -3,8 +3,13 @@ import numpy as np
 # FREQUENCY PLAN
 F_RF = 868e6
 F_LO = 433e6
-F_IF = 2 * F_LO - F_RF
+F_IF = F_RF - 2 * F_LO
 GRID = 1e6  # every tone is a whole multiple of 1 MHz
+
+# IF RESPONSE
+IF_OFFSETS = (1.5e6, 2.0e6, 2.5e6)
+OFFSET_GRID = 0.5e6
+OFFSET_WINDOW = 4e-6  # halves of 2 us keep the drift check on whole periods of the 0.5 MHz grid
 
 WINDOW = 2e-6
 RF_AMPLITUDE = 1e-3  # open-circuit, the reference of the conversion gain
@@ -36,8 +41,8 @@ def read_wrdata(path, names):
     return {name: columns[name.lower()] for name in names}
 
 
-def check_window(time, length=WINDOW):
-    """The samples must be uniform and span whole microseconds of at least length."""
+def check_window(time, length=WINDOW, grid=GRID):
+    """The samples must be uniform and span whole periods of grid, at least length in all."""
     if len(time) < 3:
         raise WaveformError("the window holds fewer than three samples")
     step = np.diff(time)
@@ -46,41 +51,47 @@ def check_window(time, length=WINDOW):
     span = time[-1] - time[0]
     if span < length * (1 - 1e-6):
         raise WaveformError(f"the window spans {span * 1e6:.4f} us, less than {length * 1e6:g} us")
-    periods = span * GRID
-    if abs(periods - round(periods)) / GRID > 0.01 * step.mean():
+    periods = span * grid
+    if abs(periods - round(periods)) / grid > 0.01 * step.mean():
         raise WaveformError(f"the window spans {span * 1e6:.4f} us, not whole periods of every tone")
 
 
-def tone(time, values, frequency):
+def tone(time, values, frequency, grid=GRID):
     """Peak amplitude of one tone, by a DFT over whole periods (the last sample closes the window)."""
-    check_window(time, length=0)
-    if abs(frequency / GRID - round(frequency / GRID)) > 1e-9:
-        raise WaveformError(f"{frequency:g} Hz is not on the {GRID:g} Hz grid")
+    check_window(time, length=0, grid=grid)
+    if abs(frequency / grid - round(frequency / grid)) > 1e-9:
+        raise WaveformError(f"{frequency:g} Hz is not on the {grid:g} Hz grid")
     samples = np.asarray(values[:-1], dtype=float)
     phase = np.exp(-2j * np.pi * frequency * (np.asarray(time[:-1]) - time[0]))
     scale = 1.0 if frequency == 0 else 2.0
     return scale * abs(np.dot(samples, phase)) / len(samples)
 
 
-def mean(time, values):
-    check_window(time, length=0)
+def mean(time, values, grid=GRID):
+    check_window(time, length=0, grid=grid)
     return float(np.mean(values[:-1]))
 
 
-def drift(time, values):
+def drift(time, values, grid=GRID):
     """IF mean of the window's second half less that of its first half."""
     half = (len(time) - 1) // 2
     if 2 * half != len(time) - 1:
         raise WaveformError("the window has no middle sample")
-    return mean(time[half:], values[half:]) - mean(time[: half + 1], values[: half + 1])
+    return mean(time[half:], values[half:], grid) - mean(time[: half + 1], values[: half + 1], grid)
+
+
+def settled_if(time, v_if, length=WINDOW, grid=GRID):
+    """The IF mean must not drift by more than DRIFT_LIMIT between the window's halves."""
+    check_window(time, length, grid)
+    change = drift(time, v_if, grid)
+    if abs(change) > DRIFT_LIMIT:
+        raise WaveformError(f"the IF mean drifts by {change * 1e3:.3f} mV across the window; the servo has not settled")
+    return change
 
 
 def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
     """The mixer bench's figures from one window of the transient."""
-    check_window(time)
-    change = drift(time, v_if)
-    if abs(change) > DRIFT_LIMIT:
-        raise WaveformError(f"the IF mean drifts by {change * 1e3:.3f} mV across the window; the servo has not settled")
+    change = settled_if(time, v_if)
     if_tone = tone(time, v_if, F_IF)
     lo_at_if = tone(time, v_if, F_LO)
     lo_at_gate = min(tone(time, v_g1, F_LO), tone(time, v_g2, F_LO))
@@ -97,5 +108,22 @@ def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
         "if_dc_mv": (level - vdd / 2) * 1e3,
         "idd_ua": supply * 1e6,
         "lo_gate_mv": lo_at_gate * 1e3,
+        "lo_gate1_mv": tone(time, v_g1, F_LO) * 1e3,
+        "lo_gate2_mv": tone(time, v_g2, F_LO) * 1e3,
         "if_drift_mv": change * 1e3,
     }
+
+
+def if_response_figures(time, v_if):
+    """Gain at each IF offset, for RF tones of RF_AMPLITUDE at 2 F_LO plus each offset."""
+    change = settled_if(time, v_if, OFFSET_WINDOW, OFFSET_GRID)
+    figures = {}
+    for offset in IF_OFFSETS:
+        level = tone(time, v_if, offset, OFFSET_GRID)
+        if level <= 0:
+            raise WaveformError(f"the IF tone at {offset / 1e6:g} MHz is exactly zero")
+        figures[f"gain_{offset / 1e6:.1f}".replace(".", "m") + "_db"] = 20 * np.log10(level / RF_AMPLITUDE)
+    gains = list(figures.values())
+    figures["flatness_db"] = max(gains) - min(gains)
+    figures["if_drift_mv"] = change * 1e3
+    return figures

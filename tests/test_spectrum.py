@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 import spectrum  # noqa: E402
-from spectrum import WaveformError, mixer_figures, read_wrdata, tone  # noqa: E402
+from spectrum import WaveformError, if_response_figures, mixer_figures, read_wrdata, tone  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = 25e-12
@@ -163,3 +163,46 @@ def test_empty_file_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(WaveformError):
         read_wrdata(empty, ["time"])
+
+
+# IF RESPONSE
+def response_waveform(time, levels, level=0.9):
+    v_if = level + sine(time, 0.2e-3, spectrum.F_LO) + sine(time, 5e-3, 2 * spectrum.F_LO)
+    for offset, amplitude in zip(spectrum.IF_OFFSETS, levels):
+        v_if += sine(time, amplitude, offset, 0.4)
+    return v_if
+
+
+def test_if_response_of_known_tones():
+    time = grid(length=4e-6)
+    figures = if_response_figures(time, response_waveform(time, [8e-3, 4e-3, 2e-3]))
+    assert figures["gain_1m5_db"] == pytest.approx(20 * np.log10(8.0), abs=1e-6)
+    assert figures["gain_2m0_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+    assert figures["gain_2m5_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-6)
+    assert figures["flatness_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("levels", [[5e-3, 5.3e-3, 5.1e-3], [5.1e-3, 5.3e-3, 5e-3]])
+def test_flatness_is_the_spread_in_either_order(levels):
+    time = grid(length=4e-6)
+    figures = if_response_figures(time, response_waveform(time, levels))
+    assert figures["flatness_db"] == pytest.approx(20 * np.log10(5.3 / 5.0), abs=1e-6)
+
+
+def test_if_response_ignores_the_rf_and_lo_products():
+    time = grid(length=4e-6)
+    v_if = response_waveform(time, [4e-3, 4e-3, 4e-3]) + sine(time, 3e-3, 1e6) + sine(time, 3e-3, 3e6)
+    figures = if_response_figures(time, v_if)
+    assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_if_response_of_a_short_window_fails():
+    time = grid(length=2e-6)
+    with pytest.raises(WaveformError):
+        if_response_figures(time, response_waveform(time, [4e-3, 4e-3, 4e-3]))
+
+
+def test_if_response_with_a_missing_tone_reads_far_from_flat():
+    time = grid(length=4e-6)
+    figures = if_response_figures(time, response_waveform(time, [4e-3, 0.0, 4e-3]))
+    assert figures["flatness_db"] > 100

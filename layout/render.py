@@ -1,0 +1,18 @@
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, 0)
+view.max_hier()
+
+# drawing layers only, so the picture shows devices and wires
+shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44)}
+for layer in view.each_layer():
+    layer.visible = (layer.source_layer, layer.source_datatype) in shown
+view.zoom_fit()
+view.save_image(png, 900, 900)
