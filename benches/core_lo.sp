@@ -13,9 +13,9 @@ Rlop SP LOP 50
 Rlon SN LON 50
 
 * CORE BIAS
-Vb VB 0 0.5
-Vc VCAS 0 0.85
-Vi IFI 0 0.9
+Vb VB 0 0.58
+Vc VCAS 0 1.15
+Vi IFI 0 {vdd/2}
 Vm MODE 0 {vdd}
 Rrf RF 0 1k
 

@@ -15,11 +15,11 @@ Rrf RF 0 1k
 .save v(if) v(vdd)
 
 .control
-tran 1n 90u 0 60p
+tran 1n 90u 0 100p
 rusage time
 
 * SETTLING PER SEGMENT
-* The IF pin follows IFI at DC, and R_F with C_F take off most of the 866 MHz ripple that IFI carries.
+* The IF pin follows IFI at DC, and R_F with the 0.3 pF load takes most of the 866 MHz ripple off it.
 * Settled means within 20 mV of mid-supply to the end of the segment; a segment that ends outside
 * the band reads its whole length of 30 us.
 let error = abs(v(if) - v(vdd) / 2)

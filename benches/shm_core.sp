@@ -56,6 +56,8 @@ define tone(wave, hz, at) 2 * sqrt(mean(wave * cos(2 * pi * hz * at))^2 + mean(w
 op
 let half_ratio = @m.xload.xmpa.msky130_fd_pr__pfet_01v8[id] / @m.xload.xmpr.msky130_fd_pr__pfet_01v8[id]
 echo "half_ratio = $&half_ratio"
+let switch_drop_mv = 1e3 * (v(xload.hb) - v(ifl))
+echo "switch_drop_mv = $&switch_drop_mv"
 let tk = v(tk)
 set kelvin = "$&tk"
 let itot = i(vload)

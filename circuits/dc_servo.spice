@@ -38,20 +38,15 @@ XNB2 NMB DA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=2 ad=1.45 as=2.9 pd=10.
 XRU VDD VREF VSS sky130_fd_pr__res_high_po W=0.35 L=970
 XRD VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=970
 
-* SLEW ASSIST, DOWN
-* Off near balance. Once IFI falls below about 0.35 to 0.6 V (LO start, MODE to LO), DET rises and
-* XAS pulls the compensation node down at about 50 mV/us, far faster than the OTA's 10 mV/us.
+* SLEW ASSIST
+* Off near balance. Once IFI falls below about 0.35 to 0.6 V (LO start, MODE to LO), DET rises, XAS
+* pulls the compensation node down at 40 to 100 mV/us, far faster than the OTA's 10 mV/us, and XAB
+* shorts the output filter so that VB follows without lag. With the filter in the path VB lagged by
+* 15 to 40 mV when DET fell, which drove IFI toward VDD.
 XAP DET ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XAN DET IFI VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=4 mult=4 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XAS VBO DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* SLEW ASSIST, UP
-* DA falls once the IFI-side device carries under a tenth of its balance current, which takes IFI
-* about 0.45 V above VREF (power-up, MODE to HI). DETU then rises and the follower XUS lifts the
-* compensation node.
-XBP DETU ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XBN DETU DA VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XUS VDD DETU VBO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAB VBO DET VB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
 * 22 plates of 30 um square, the largest the generator draws

@@ -4,8 +4,11 @@
 * 2 um fingers at L = 2 um in every device, written as m copies with the mult that the kit's
 * mismatch needs, so that reference and halves share one threshold shift with the extracted
 * fingers. L = 2 um keeps the output resistance of the halves well above R_IF.
-XMPR ILD ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=2 mult=2 ad=0.29 as=0.435 pd=2.29 ps=3.44
-* two equal halves of 8 x I_LD (40 uA each at 27 C)
+* The reference takes 20 uA, which keeps its diode near 2.5 kohm. The drain-to-gate coupling of the
+* halves reaches IFI multiplied by the halves' gm over the diode's, and with a 5 uA reference that
+* added about 90 fF to IFI on the extracted core.
+XMPR ILD ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=8 mult=8 ad=0.29 as=0.315 pd=2.29 ps=2.48
+* two equal halves of 2 x I_LD (40 uA each at 27 C)
 XMPA IFI ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=16 mult=16 ad=0.29 as=0.315 pd=2.29 ps=2.48
 XMPB HB ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=16 mult=16 ad=0.29 as=0.315 pd=2.29 ps=2.48
 

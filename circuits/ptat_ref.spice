@@ -20,7 +20,8 @@ XMS3 KICK N1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.122 as=0.122 pd=1.
 
 * OUTPUTS
 XMLO ILO N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-XMLD ILD N1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+* ILD carries 4 x I_REF so that the IF load's reference diode is a low impedance at the IF
+XMLD ILD N1 VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=44.6 ps=50.2
 XMSV ISV N1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 
 * CASCODE BIAS

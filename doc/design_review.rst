@@ -61,5 +61,71 @@ The plan was reviewed before design work by readers who had only the requirement
      - project row if_dc_mismatch (if_dc_mv over the 20 mismatch samples, HI range).
    * - The gain rows hold on the extracted core, but a configuration of kind models judges the schematic, so a drawn core with heavier gate wiring could pass unseen.
      - serious
-     - An analog configuration for mixer_core that runs the mixer bench on the extracted core in both ranges at every corner.
-     - listed in signoff/pending until the core is drawn; both gain rows count as schematic figures until then.
+     - mixer_core is drawn (layout/mixer_core.tcl) and signoff/mixer.toml lists it with its layout, so every whole-mixer bench runs the extracted core. signoff/mixer_core.toml (kind analog) holds its DRC, LVS and one row on the drawn block.
+     - rows gain_hi, gain_lo, lo_feedthrough and if_dc on the extracted core at every corner; row core_lo_amp and the drc and lvs checks of signoff/mixer_core.toml.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed circuit was read as netlists and waveforms and run on the schematic at the CI corners and at crossings. The plan that answered it was then read by a reviewer who had only the specification and the changed plan, and the changes made while building it by a second one. Their findings are the last rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With slow NMOS and fast PMOS (the kit's fs section), 85 C, 1.7 V, resistors low and capacitors high, the mixer bench fails its drift check in both ranges. IF is still at 0.16 to 0.26 V 16 to 18 us after the LO starts, because the OTA slews VB at about 10 mV/us and the VB step grows when hot.
+     - serious
+     - A slew assist in dc_servo that is off near balance. Below about 0.35 to 0.6 V of IFI a detector turns on a sink on the compensation node and shorts the servo's output filter while it acts. The crossing is kept in CI as slown_fastp_hot.
+     - the mixer bench's drift check at slown_fastp_hot in CI; the recovery bench at every CI corner (make recovery); make crossings, which also runs fastn_slowp_hot.
+   * - The first IF pole is near 2.5 to 3.5 MHz. HI gain at IF 1.5, 2 and 2.5 MHz is 20.1, 19.1 and 18.3 dB at tt, a tilt of 1.8 dB.
+     - serious
+     - No C_S or C_F, R_F of 9.4 kohm, R_LU and R_LD of 94 kohm, a 10 um cascode. The DC servo's residual loop gain at the IF, which lags by up to 180 degrees there, added 0.2 dB of tilt. R_B is now 35 kohm, an RC section at the OTA output puts a pole near 400 kHz in the loop, and the HI-range loop crossover is lower (design note "IF band tilt").
+     - the if_response bench and project row if_flatness at every CI corner (HI range in CI, both ranges in make corners and make crossings).
+   * - Bare make runs the 15-minute recovery target.
+     - minor
+     - The first target prints the targets and their CPU times.
+     - read in the Makefile.
+   * - Notes disagree with the circuit or each other (ILO pin, ISV pin at ss_cold, VB at ff_hot, R_LU, R_LD and R_B, the range switch drop).
+     - minor
+     - The notes were rewritten from named runs. The benches now print what the notes quote.
+     - ilo_pin_v, ild_pin_v and isv_pin_v in the startup bench, vb_v in the mixer bench, each at every corner.
+   * - Mirror pairs across the kit's bins: XMREF and XMTAIL, XMR and XTA or XTB, XM4 and XMVP. The LO tail gives 30.5 to 32.8 times I_LO.
+     - minor
+     - Every ratioed device is its unit finger with m = N and mult = N, so reference and copy get the same threshold shift. XMVP is now a copy of XM4 (design note "Finger counts and the kit's threshold shift").
+     - tail_ratio in the lo_driver bench, half_ratio in the shm_core bench, ota_tail_ratio and vcas_ratio in the servo_loop bench, at every corner they run.
+   * - Review of the changed plan: with R_LU and R_LD of 110 kohm the IF tilt in the LO range with resistors high is 0.47 to 0.51 dB, and the first circuit's tilt held 0.5 dB that the load network alone does not explain.
+     - serious
+     - The unexplained part is the servo loop's residue at the IF (previous rows). R_LU and R_LD are 94 kohm. ss_cold has resistors and capacitors high.
+     - row if_flatness at ss_cold; ff_hot_high_rc and ss_cold_1v9 in make crossings.
+   * - Review of the changed plan: without C_S and with 8 kohm of R_F the LO feedthrough falls by about 17 dB, to about 37 dB in the worst mismatch sample at 80 uA of core current.
+     - minor
+     - Accepted against the 30 dB row. The stretch row (40 dB) shows the cost.
+     - rows lo_feedthrough and lo_feedthrough_stretch (20 mismatch samples, HI, extracted core).
+   * - Review of the changed plan: the kit's fs section is slow NMOS with fast PMOS, so the plan's fs corner was not the fast-NMOS case it named.
+     - serious
+     - Corners are named by their skew. Both skewed sections run hot at 1.7 V with resistors low and capacitors high; the slow-NMOS one, where the first circuit failed, is a CI corner.
+     - the corner list of signoff/mixer.toml and signoff/crossings/mixer_crossings.toml; make crossings.
+   * - Review of the changed plan: ngspice bins a finger by W/nf, so writing mirrors as nf fingers fixes nothing, and m without mult breaks the mismatch run (4.6 % current sigma for a 33-finger copy instead of 0.8 %).
+     - minor
+     - m = N with mult = N for every ratioed device.
+     - the ratio figures above; the mismatch rows.
+   * - Review of the changed plan: dropping the estimated wire loads at the drawn core also drops the wires outside it (IFI to the servo, the IF pin, VB).
+     - minor
+     - menhalflo_mixer keeps estimates for the nets outside the core.
+     - row if_flatness on the extracted core.
+   * - Review of the changes made while building: the down assist slews VBO at 37 to 99 mV/us, VB lags it by 15 to 40 mV through the output filter when the assist lets go, and IFI overshoots to 1.46 to 1.67 V. At the slow-NMOS hot crossing the window drift was 0.8 mV against 1 mV.
+     - serious
+     - XAB, an nfet_01v8 gated by DET, shorts the filter resistor while the assist is on. The LO start then settles within 20 mV in 2.4 to 8.7 us at the CI corners and seven crossings, and the mixer bench opens its window after 14 us.
+     - the mixer bench's drift check at every CI corner and in make crossings; the recovery bench at every CI corner.
+   * - Review of the changes made while building: an up assist that read the mirror node DA engaged too late (DA has a 0.5 us time constant and needs about 4.8 us to fall to a tenth) and, at power-up, fought the down assist for 1.5 to 2.5 us.
+     - serious
+     - The up assist is removed. Power-up and the MODE change to HI rely on the OTA's own slew, and their times are recorded.
+     - the powerup and recovery benches at every CI corner (make recovery); a power-up over 100 us is listed in signoff/pending.
+   * - Review of the changes made while building: the up assist's threshold came from the tail's headroom, 1.20 to 1.65 V of IFI over the corners, above the highest IFI with the core off at one of them.
+     - minor
+     - Removed with the up assist.
+     - as the previous row.

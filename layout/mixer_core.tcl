@@ -17,7 +17,7 @@ set device {
     XMPDC    {pfet_01v8 w 5 l 1 nf 2 topc 1 botc 0}
     XMIP     {pfet_01v8 w 1 l 0.15 nf 1}
     XMSW     {pfet_01v8 w 2 l 0.15 nf 4}
-    XLOAD    {pfet_01v8 w 2 l 2 nf 34 topc 1 botc 0}
+    XLOAD    {pfet_01v8 w 2 l 2 nf 40 topc 1 botc 0}
     XRB1     {res_high_po_0p35 w 0.35 l 35 nx 3}
     XRB2     {res_high_po_0p35 w 0.35 l 35 nx 3}
     XRDP     {res_high_po_1p41 w 1.41 l 20.5 nx 1}
@@ -37,7 +37,7 @@ set device {
 }
 
 # Drain strips of the load row from left to right: A and B are the halves, R the reference.
-set loadorder {A B B A A B B A R A B B A A B B A}
+set loadorder {A B B A R A B B A R R A B B A R A B B A}
 
 # HELPERS
 # Geometry is kept in Magic's internal units of 5 nm.
@@ -732,8 +732,8 @@ set east [expr {[right XCIN] + 1.6}]
 # load and switch
 route MODEB 5.6 {XMSW:MODEB.top 0.5 XMSW:MODEB.bottom 0.5 XMIP:MODEB 1 XMIN:MODEB 1}
 set track(MODE) [route MODE 6.4 {XMIP:MODE.top 0.5 XMIN:MODE.top 0.5}]
-set track(VDD) [route VDD 7.2 [list XLOAD:VDD 0.02 XMIP:VDD 0 XMSW:body 0.5 XRLU:VDD 0.5 @$west -]]
-set track(ILD) [route ILD 8.0 {XLOAD:ILD 0.5 XLOAD:ILD.top 0.3}]
+set track(VDD) [route VDD 8.0 [list XLOAD:VDD 0.02 XMIP:VDD 0 XMSW:body 0.5 XRLU:VDD 0.5 @$west -]]
+set track(ILD) [route ILD 7.2 {XLOAD:ILD 0.5 XLOAD:ILD.top 0.3}]
 route HB 8.8 {XLOAD:HB 0.7 XMSW:HB 0.5}
 set track(IFI) [route IFI 9.6 {XM3:IFI 0.5 XMSW:IFI 0.5 XLOAD:IFI 0.9 XRLU:IFI 0.5 XRLD:IFI 0.5 XRF:IFI 0.5}]
 set track(VSS) [route VSS 10.4 [list XMIN:VSS 0 XRLD:VSS 0.5 @$east -]]
@@ -769,7 +769,7 @@ route VSS [expr {[top XMTAIL1] + 1.7}] [list XMTAIL1:VSS 0.5 XMTAIL2:VSS 0.5 XMR
 route REPS [expr {[top XMTAIL1] + 2.5}] {XMREP:REPS 0 XRS:REPS 0.5}
 route PBIAS [expr {[top XMTAIL1] + 3.3}] {XMCOPY:PBIAS 1 XMPDC:PBIAS 0 XMPDC:PBIAS.top 0}
 route VBI [expr {[top XMTAIL1] + 4.1}] {XMREP:VBI 1 XMREP:VBI.bottom 0.5 XMPDC:VBI 1 XRGP:VBI 0.5 XRGN:VBI 0.5}
-route VDD [expr {[top XRDP] + 0.8}] [list XMPDC:VDD 0.5 XMPDC:body 0.5 XRDP:VDD 0.5 XRDN:VDD 0.5 @$west 7.2]
+route VDD [expr {[top XRDP] + 0.8}] [list XMPDC:VDD 0.5 XMPDC:body 0.5 XRDP:VDD 0.5 XRDN:VDD 0.5 @$west 8.0]
 
 # PORTS
 set index 0
