@@ -40,22 +40,24 @@ typ: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 0 --out build/sim/typ_$(MODE)
 
 corners: extract
-	$(SIGNOFF) sim $(CONFIG) mixer if_response --corner tt,ss_cold,ff_hot,fs_hot --at hi=0,1 --samples 0 --out build/sim/corners
+	$(SIGNOFF) sim $(CONFIG) mixer if_response --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=0,1 --samples 0 --out build/sim/corners
 
 mc: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 20 --out build/sim/mc_$(MODE)
 
 blocks:
-	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp_us=1 --out build/sim/startup
+	-$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp_us=1 --out build/sim/startup
 	$(SIGNOFF) sim $(CONFIG) ota --corner tt --out build/sim/ota
 	$(SIGNOFF) sim $(CONFIG) lo_driver --corner tt --out build/sim/lo_driver
 	$(SIGNOFF) sim $(CONFIG) shm_core --corner tt --out build/sim/shm_core
 	$(SIGNOFF) sim $(CONFIG) servo_loop --corner tt --at hi=0,1 --out build/sim/servo_loop
 
+# A sim run exits non-zero when a figure misses a row (the 1 us ramp misses the 1 ms ramp's row), so
+# the record targets go on to their next bench and leave the verdict to the printed table.
 crossings: extract
-	$(SIGNOFF) sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) --at ramp_us=1 --out build/sim/crossings/startup
-	$(SIGNOFF) sim $(CROSSINGS) ota lo_driver shm_core --corner $(CROSSING_CORNERS) --out build/sim/crossings/blocks
-	$(SIGNOFF) sim $(CROSSINGS) servo_loop mixer if_response --corner $(CROSSING_CORNERS) --at hi=0,1 --samples 0 --out build/sim/crossings/mixer
+	-$(SIGNOFF) sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) --at ramp_us=1 --out build/sim/crossings/startup
+	-$(SIGNOFF) sim $(CROSSINGS) ota lo_driver shm_core --corner $(CROSSING_CORNERS) --out build/sim/crossings/blocks
+	-$(SIGNOFF) sim $(CROSSINGS) servo_loop mixer if_response --corner $(CROSSING_CORNERS) --at hi=0,1 --samples 0 --out build/sim/crossings/mixer
 
 $(LAYOUT): layout/mixer_core.tcl
 	mkdir -p build/layout
@@ -81,7 +83,7 @@ layout-png: draw
 	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png
 
 recovery: extract
-	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner tt,ss_cold,ff_hot,fs_hot --at hi=0,1 --out build/sim/recovery
+	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=0,1 --out build/sim/recovery
 
 test: venv extract
 	$(MAKE) pytest signoff

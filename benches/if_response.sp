@@ -18,7 +18,7 @@ Rrf RFOPEN RF 1k
 
 .control
 * Same settling as the mixer bench, then 4 us, so that each half of the window holds whole periods of 0.5 MHz.
-tran 25p 18u 14u 100p
+tran 25p 22u 18u 100p
 rusage time
 linearize v(if)
 let if = v(if)

@@ -17,9 +17,9 @@ Rrf RFOPEN RF 1k
 .save @m.xdut.xref.xmsv.msky130_fd_pr__nfet_01v8[id] v(xdut.vb)
 
 .control
-* The servo settles for 14 us after the LO starts, and only the 2 us window after it is kept.
+* The servo settles for 18 us after the LO starts, and only the 2 us window after it is kept.
 * The 100 ps ceiling moves the gain by 0.04 dB against 60 ps (tt, HI).
-tran 25p 16u 14u 100p
+tran 25p 20u 18u 100p
 rusage time
 
 * PTAT REFERENCE OUTPUTS AND CORE BIAS

@@ -46,7 +46,7 @@ Crf RF 0 9f
 Clop LOP 0 5f
 Clon LON 0 5f
 
-.save v(g1) v(g2) v(tk) i(vcore) i(vload)
+.save v(g1) v(g2) v(tk) i(vcore) i(vload) v(xload.hb) v(ifl)
 
 .control
 * Peak amplitude of one tone over whole periods of the window

@@ -27,8 +27,9 @@ XMSV ISV N1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=5.58
 * CASCODE BIAS
 * a copy of XM4 in the same bin, 5 uA
 XMVP VCAS N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-* 5 uA/um, between the cascode's 6 uA/um in HI and 3 uA/um in LO
+* 5 uA/um, between the cascode's 8 uA/um in HI and 4 uA/um in LO
 XMVR VCAS VCAS SV VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* about 71 kohm, 0.36 V at 5 uA
 XRVC SV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=150
 * about 1 pF, holds the gate against the cascode's own Cgs at 433 and 866 MHz
 XCVC VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4

@@ -119,7 +119,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
      - row if_flatness on the extracted core.
    * - Review of the changes made while building: the down assist slews VBO at 37 to 99 mV/us, VB lags it by 15 to 40 mV through the output filter when the assist lets go, and IFI overshoots to 1.46 to 1.67 V. At the slow-NMOS hot crossing the window drift was 0.8 mV against 1 mV.
      - serious
-     - XAB, an nfet_01v8 gated by DET, shorts the filter resistor while the assist is on. The LO start then settles within 20 mV in 2.4 to 8.7 us at the CI corners and seven crossings, and the mixer bench opens its window after 14 us.
+     - XAB, an nfet_01v8 gated by DET, shorts the filter resistor while the assist is on. The LO start then settles within 20 mV in 2.4 to 11.6 us at the CI corners and the crossings, slowest with fast devices, hot, at 1.9 V and with resistors and capacitors high. That crossing (ff_hot_high_rc) is a CI corner, and the mixer bench opens its window 18 us after the LO starts.
      - the mixer bench's drift check at every CI corner and in make crossings; the recovery bench at every CI corner.
    * - Review of the changes made while building: an up assist that read the mirror node DA engaged too late (DA has a 0.5 us time constant and needs about 4.8 us to fall to a tenth) and, at power-up, fought the down assist for 1.5 to 2.5 us.
      - serious

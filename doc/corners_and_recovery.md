@@ -1,0 +1,63 @@
+# Corners, crossings and recovery
+
+CI runs the whole mixer at tt, ss_cold, ff_hot and two crossings kept as corners: slown_fastp_hot (slow NMOS with fast PMOS, 85 C, 1.7 V, resistors low and capacitors high), where the first circuit's servo failed, and ff_hot_high_rc (fast devices, 85 C, 1.9 V, resistors and capacitors high), where the LO start is slowest. The kit's fs section is slow NMOS with fast PMOS and its sf section the reverse, whatever the library's header says (nfet_01v8 5/0.15 um at 0.9 V: 166 uA in fs, 232 uA in tt, 305 uA in sf), so the corners are named by their skew.
+
+The other crossings live in signoff/crossings/mixer_crossings.toml and run with `make crossings`, outside CI. Every figure below comes from the schematic of ptat_ref and dc_servo with the extracted core, unless the bench instantiates the leaf blocks (lo_driver, shm_core and ota benches, schematic).
+
+## Block benches at the crossings
+
+From `make crossings` at the commit that added this note (signoff sim, the block benches once each at every crossing). startup uses the 1 us ramp.
+
+| Crossing | iref_ua | settle_us | vcas_v | tail_ratio | lo_amp_mv | cm866_mv | gm_us | OTA slew at VSS (V/us) | g_mix_ms | k_rf | n_slope | r_if_lo_kohm | half_ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v9 | 3.82 | 1.01 | 1.155 | 31.04 | 121.9 | 8.4 | 0.350 | 0.0300 | 0.497 | 0.419 | 2.42 | 47.3 | 1.992 |
+| ss_cold_low_rc | 5.04 | 1.00 | 1.166 | 30.30 | 123.6 | 8.7 | 0.467 | 0.0306 | 0.640 | 0.370 | 2.89 | 35.3 | 1.989 |
+| ff_hot_1v7 | 6.54 | 1.00 | 1.167 | 31.61 | 189.2 | 6.3 | 0.411 | 0.0281 | 0.413 | 0.376 | 3.13 | 35.2 | 1.991 |
+| ff_hot_high_rc | 4.95 | 1.00 | 1.154 | 32.33 | 185.3 | 4.9 | 0.312 | 0.0271 | 0.303 | 0.425 | 2.59 | 47.7 | 1.995 |
+| slown_fastp_hot | 6.69 | 1.00 | 1.271 | 31.34 | 170.7 | 6.5 | 0.423 | 0.0241 | 0.551 | 0.403 | 2.67 | 35.6 | 1.991 |
+| slown_fastp_cold | 3.78 | 1.01 | 1.169 | 31.09 | 136.9 | 8.7 | 0.337 | 0.0291 | 0.480 | 0.387 | 2.62 | 47.7 | 1.993 |
+| fastn_slowp_hot | 6.62 | 0.99 | 1.146 | 31.53 | 171.7 | 5.7 | 0.429 | 0.0265 | 0.533 | 0.406 | 2.69 | 36.3 | 1.990 |
+| fastn_slowp_cold | 3.62 | 1.01 | 1.031 | 31.14 | 136.6 | 6.1 | 0.375 | 0.0294 | 0.417 | 0.389 | 2.56 | 47.8 | 1.989 |
+
+- Every block works at every crossing. The LO tail copies its reference 30.3 to 32.3 times, the spread following the tail's drain voltage, which the replica bias sets through res_high_po. The load halves copy their reference within 0.6 %.
+- The LO at the gate, and with it g_mix, is lowest with fast devices, hot, and resistors and capacitors high (ff_hot_high_rc), where the driver's swing meets the larger C_LO.
+
+## Whole mixer at the crossings
+
+From the same run (mixer, if_response and servo_loop benches, both ranges, no mismatch). The mixer bench then opened its window 14 us after the LO started.
+
+| Crossing | HI gain (dB) | LO gain (dB) | HI tilt (dB) | LO tilt (dB) | IF DC HI, LO (mV) | HI supply (uA) | phase margin HI, LO (deg) | crossover HI, LO (kHz) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v9 | 20.49 | 16.83 | 0.38 | 0.38 | 1.9, -0.5 | 229 | 68.7, 66.8 | 75, 75 |
+| ss_cold_low_rc | 19.00 | 15.53 | 0.30 | 0.29 | 7.5, -0.4 | 295 | 65.9, 64.6 | 118, 117 |
+| ff_hot_1v7 | 15.52 | 13.68 | 0.34 | 0.32 | -2.9, -3.8 | 388 | 70.7, 66.9 | 84, 97 |
+| ff_hot_high_rc | drift check failed | 14.59 | drift check failed | 0.44 | drift check failed, -2.6 | drift check failed | 72.2, 68.6 | 57, 64 |
+| slown_fastp_hot | 18.52 | 15.48 | 0.29 | 0.28 | -1.0, -2.5 | 396 | 70.9, 68.1 | 78, 84 |
+| slown_fastp_cold | 19.56 | 16.17 | 0.45 | 0.43 | 0.3, -1.1 | 228 | 66.6, 64.3 | 87, 91 |
+| fastn_slowp_hot | 18.46 | 15.31 | 0.26 | 0.27 | -0.0, -2.7 | 391 | 70.9, 68.4 | 79, 83 |
+| fastn_slowp_cold | 18.47 | 15.04 | 0.41 | 0.41 | 3.4, -1.0 | 212 | 67.2, 65.8 | 85, 85 |
+
+- ff_hot_high_rc failed the drift check in the HI range with the 14 us window (1.25 mV against 1 mV in the mixer bench, 1.53 mV in the IF response bench). An LO-start deck run through signoff sim for 22 us there, which is not kept in the repository, gave IF within 20 mV after 11.6 us and a drift of 0.40 mV between 16 and 18 us and 0.04 mV between 20 and 22 us. The mixer and IF response benches therefore open their window 18 us after the LO starts, and ff_hot_high_rc is a CI corner, so every row runs there.
+- Every other row is met at every crossing, with the least margin on the IF band tilt with resistors high and cold (0.45 dB at slown_fastp_cold).
+
+## Mismatch in the LO range
+
+`make mc MODE=LO` ran the mixer bench over the 20 fixed-seed mismatch samples at tt in the LO range, at the commit that added this note, with the bench's window then opening 14 us after the LO start (the settling at tt takes under 4 us). The extracted core carries the mismatch of every finger group through m and mult.
+
+| Figure | Least | Mean | Greatest | Sigma |
+|---|---|---|---|---|
+| gain_db | 14.25 | 15.68 | 16.47 | 0.57 |
+| lo_rejection_db | 39.61 | 51.55 | 67.46 | 7.51 |
+| if_dc_mv | -6.11 | -0.48 | 7.47 | 3.59 |
+| idd_ua | 227.2 | 258.0 | 275.3 | 12.8 |
+| LO at G1 (mV) | 136.5 | 161.5 | 176.7 | 10.0 |
+| LO at G2 (mV) | 136.4 | 161.3 | 176.6 | 9.9 |
+| ilo_ua | 4.67 | 5.00 | 5.36 | 0.15 |
+| ild_ua | 18.52 | 19.96 | 21.44 | 0.83 |
+| isv_ua | 2.30 | 2.51 | 2.66 | 0.10 |
+
+The LO feedthrough in the LO range is 39.6 dB below the per-gate LO in the worst sample. The locked rows hold it in the HI range only, where the CI run gives the figure in the README.
+
+## Recovery
+
+RECOVERY_SECTION
