@@ -26,7 +26,7 @@ menhalflo-mixer is a sub-harmonic downconversion mixer IP for an 868 MHz low-pow
                      +----------------------+
 ```
 
-The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias, with its loop crossover at 70 to 100 kHz, well below the IF. An RC section at the servo's output keeps the loop's residue out of the IF band, MODE doubles the servo's transconductance in the LO range, where the core gain is halved, and a slew assist that is off near balance brings IF back from the rail within 9 us after the LO starts.
+The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias, with its loop crossover at 57 to 118 kHz over the CI corners and crossings, well below the IF. An RC section at the servo's output keeps the loop's residue out of the IF band, MODE doubles the servo's transconductance in the LO range, where the core gain is halved, and a slew assist that is off near balance pulls VB down after the LO starts. IF settles within 20 mV of mid-supply 3.7 to 11.6 us after the LO starts over the CI corners (recovery bench, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit.
 
 mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl on the kit's device generators and simulated from its extraction. ptat_ref and dc_servo are still schematic blocks.
 
@@ -36,7 +36,7 @@ The table gives the worst figure of each row over the CI corners (tt, ss_cold, f
 
 RESULTS_TABLE
 
-Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in doc/corners_and_recovery.md, each with its run. signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
+Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run, and the layout and its extraction in the note "mixer_core layout". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
 
 ## Commands
 

@@ -60,4 +60,17 @@ The LO feedthrough in the LO range is 39.6 dB below the per-gate LO in the worst
 
 ## Recovery
 
-RECOVERY_SECTION
+`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges, at the commit that added this note (signoff sim, extracted core). Settled means that the IF pin stays within 20 mV of mid-supply from then to the end of the segment. The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us; a figure of 100 means it had not settled.
+
+| Corner | LO start, HI (us) | LO start, LO (us) | MODE to LO (us) | MODE to HI (us) | Power-up, HI (us) | Power-up, LO (us) |
+|---|---|---|---|---|---|---|
+| tt | 3.8 | 3.7 | 3.5 | 11.5 | 62.3 | 49.7 |
+| ss_cold | 6.6 | 5.2 | 4.3 | 14.0 | over 100 | 98.7 |
+| ff_hot | 8.5 | 5.6 | 5.0 | 7.0 | 36.3 | 27.7 |
+| slown_fastp_hot | 6.4 | 5.8 | 4.9 | 10.5 | 51.1 | 39.6 |
+| ff_hot_high_rc | 11.6 | 8.1 | 7.9 | 11.7 | 57.6 | 45.6 |
+
+- The LO start, which the mixer bench depends on, settles in 3.7 to 11.6 us, slowest with fast devices, hot, at 1.9 V with resistors and capacitors high.
+- The change to the LO range also uses the assist and settles in 3.5 to 7.9 us. The change to the HI range sends IF toward VDD, where no assist acts, and takes up to 14.0 us (ss_cold).
+- Power-up takes 28 to 99 us, and more than 100 us at ss_cold in the HI range, because VB starts at 0 V and the OTA raises it at about 6 mV/us there (ota bench). This stands in signoff/pending. An up assist that read the OTA's mirror node was tried and removed (design review).
+- Every segment ended within 5.2 mV of mid-supply.
