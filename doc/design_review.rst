@@ -84,7 +84,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
    * - The first IF pole is near 2.5 to 3.5 MHz. HI gain at IF 1.5, 2 and 2.5 MHz is 20.1, 19.1 and 18.3 dB at tt, a tilt of 1.8 dB.
      - serious
      - No C_S or C_F, R_F of 9.4 kohm, R_LU and R_LD of 94 kohm, a 10 um cascode. The DC servo's residual loop gain at the IF, which lags by up to 180 degrees there, added 0.2 dB of tilt. R_B is now 35 kohm, an RC section at the OTA output puts a pole near 400 kHz in the loop, and the HI-range loop crossover is lower (design note "IF band tilt").
-     - the if_response bench and project row if_flatness at every CI corner (HI range in CI, both ranges in make corners and make crossings).
+     - the if_response bench and project row if_flatness in both ranges at every CI corner, and in make crossings.
    * - Bare make runs the 15-minute recovery target.
      - minor
      - The first target prints the targets and their CPU times.
@@ -100,7 +100,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
    * - Review of the changed plan: with R_LU and R_LD of 110 kohm the IF tilt in the LO range with resistors high is 0.47 to 0.51 dB, and the first circuit's tilt held 0.5 dB that the load network alone does not explain.
      - serious
      - The unexplained part is the servo loop's residue at the IF (previous rows). R_LU and R_LD are 94 kohm. ss_cold has resistors and capacitors high.
-     - row if_flatness at ss_cold; ff_hot_high_rc and ss_cold_1v9 in make crossings.
+     - row if_flatness at ss_cold and ff_hot_high_rc (both with resistors high); ss_cold_1v9 in make crossings.
    * - Review of the changed plan: without C_S and with 8 kohm of R_F the LO feedthrough falls by about 17 dB, to about 37 dB in the worst mismatch sample at 80 uA of core current.
      - minor
      - Accepted against the 30 dB row. The stretch row (40 dB) shows the cost.
@@ -119,7 +119,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
      - row if_flatness on the extracted core.
    * - Review of the changes made while building: the down assist slews VBO at 37 to 99 mV/us, VB lags it by 15 to 40 mV through the output filter when the assist lets go, and IFI overshoots to 1.46 to 1.67 V. At the slow-NMOS hot crossing the window drift was 0.8 mV against 1 mV.
      - serious
-     - XAB, an nfet_01v8 gated by DET, shorts the filter resistor while the assist is on. The LO start then settles within 20 mV in 2.4 to 11.6 us at the CI corners and the crossings, slowest with fast devices, hot, at 1.9 V and with resistors and capacitors high. That crossing (ff_hot_high_rc) is a CI corner, and the mixer bench opens its window 18 us after the LO starts.
+     - XAB, an nfet_01v8 gated by DET, shorts the filter resistor while the assist is on. The recovery bench then gives IF within 20 mV of mid-supply 3.7 to 11.6 us after the LO starts at the CI corners, slowest with fast devices, hot, at 1.9 V and with resistors and capacitors high. That crossing failed the drift check with a 14 us window, so it is a CI corner (ff_hot_high_rc), and the mixer bench opens its window 18 us after the LO starts.
      - the mixer bench's drift check at every CI corner and in make crossings; the recovery bench at every CI corner.
    * - Review of the changes made while building: an up assist that read the mirror node DA engaged too late (DA has a 0.5 us time constant and needs about 4.8 us to fall to a tenth) and, at power-up, fought the down assist for 1.5 to 2.5 us.
      - serious

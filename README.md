@@ -32,9 +32,29 @@ mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl o
 
 ## Results
 
-The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot and slown_fastp_hot) from `signoff run signoff/mixer.toml` in the CI run of the commit that last changed this table (`.ci/run` on a fresh clone). Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks; the startup rows come from the schematic of ptat_ref with the extracted core as its load. The datasheet is not written yet.
+The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `.ci/run` on a fresh clone of commit fdf16a2 (`signoff run` on both configurations, 19.5 minutes on 8 cores, 122 minutes of CPU). Later commits changed only documents. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks. signoff's own table labels these figures "met on the schematic"; ptat_ref and dc_servo are the blocks that are not drawn. The datasheet is not written yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Main function, HI gain at typical | at least 12 dB | 19.16 dB | tt | extracted core |
+| Conversion gain, HI range | at least 12 dB | 16.09 dB | ff_hot (19.87 at ss_cold, 19.16 at tt) | extracted core |
+| Conversion gain, LO range | at least 5 dB | 14.21 dB | ff_hot (16.18 at ss_cold, 15.80 at tt) | extracted core |
+| LO at 433 MHz at the IF output, below the per-gate LO | at least 30 dB | 34.51 dB | tt, worst of 20 mismatch samples | extracted core |
+| Supply current, HI range | at most 400 uA | 299.6 uA | tt | extracted core |
+| Supply current, LO range | at most 340 uA | 259.8 uA | tt | extracted core |
+| IF output DC less half the supply, both ranges | within 40 mV | -3.85 mV | ff_hot, LO range | extracted core |
+| IF output DC, HI range, mismatch (project row) | within 40 mV | 16.93 mV | tt, worst of 20 samples | extracted core |
+| IF gain spread over 1.5 to 2.5 MHz, both ranges (project row) | at most 0.5 dB | 0.478 dB | ff_hot_high_rc, HI range (0.28 to 0.44 elsewhere) | extracted core |
+| DC servo phase margin, both ranges | at least 45 deg | 66.1 deg | ff_hot, LO range | extracted core |
+| PTAT reference settling, 1 us ramp | at most 10 us | 1.01 us | ss_cold | schematic ptat_ref, extracted core as load |
+| PTAT reference settling, 1 ms ramp | at most 1010 us | 846 us | ss_cold | schematic ptat_ref, extracted core as load |
+| PTAT reference current | at least 1 uA | 3.70 uA | ss_cold | schematic ptat_ref, extracted core as load |
+| LO amplitude at the weaker gate, drawn core (project row, signoff/mixer_core.toml) | at least 100 mV | 124.1 mV | ss_cold | extracted core |
+| Model against transistors, HI gain | within 1 dB | not built |  | listed in signoff/pending |
+| RF amplitude at 1 dB compression (stretch, model) | at least 10 mV | not built |  |  |
+| LO feedthrough (stretch) | at least 40 dB | 34.51 dB, missed | tt, 4 of 20 samples under 40 dB | extracted core |
+
+The tightest row is the IF gain spread at ff_hot_high_rc in the HI range, 0.022 dB inside its limit. The LO feedthrough stretch row (40 dB) is missed by 4 of the 20 mismatch samples.
 
 Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run, and the layout and its extraction in the note "mixer_core layout". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
 

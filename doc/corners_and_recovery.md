@@ -40,6 +40,24 @@ From the same run (mixer, if_response and servo_loop benches, both ranges, no mi
 - ff_hot_high_rc failed the drift check in the HI range with the 14 us window (1.25 mV against 1 mV in the mixer bench, 1.53 mV in the IF response bench). An LO-start deck run through signoff sim for 22 us there, which is not kept in the repository, gave IF within 20 mV after 11.6 us and a drift of 0.40 mV between 16 and 18 us and 0.04 mV between 20 and 22 us. The mixer and IF response benches therefore open their window 18 us after the LO starts, and ff_hot_high_rc is a CI corner, so every row runs there.
 - Every other row is met at every crossing, with the least margin on the IF band tilt with resistors high and cold (0.45 dB at slown_fastp_cold).
 
+## Mismatch in the HI range (CI)
+
+The CI run of commit fdf16a2 runs the mixer bench over 20 fixed-seed mismatch samples at tt in the HI range for the rows lo_feedthrough and if_dc_mismatch. The bench also prints the reference currents and the LO at each gate:
+
+| Figure | Least | Mean | Greatest | Sigma |
+|---|---|---|---|---|
+| gain_db | 17.61 | 19.04 | 19.82 | 0.56 |
+| lo_rejection_db | 34.51 | 46.39 | 62.53 | 7.51 |
+| if_dc_mv | -9.26 | 2.45 | 16.93 | 6.42 |
+| idd_ua | 264.8 | 297.6 | 317.0 | 14.0 |
+| LO at G1 (mV) | 135.8 | 160.7 | 175.8 | 10.0 |
+| LO at G2 (mV) | 135.7 | 160.5 | 175.7 | 9.9 |
+| ilo_ua | 4.67 | 5.00 | 5.36 | 0.15 |
+| ild_ua | 18.52 | 19.96 | 21.44 | 0.83 |
+| isv_ua | 2.30 | 2.51 | 2.66 | 0.10 |
+
+Without mismatch the extracted core gives 61.5 dB of LO feedthrough at tt in the same run, so the drawn asymmetry alone is far from the worst sample.
+
 ## Mismatch in the LO range
 
 `make mc MODE=LO` ran the mixer bench over the 20 fixed-seed mismatch samples at tt in the LO range, at the commit that added this note, with the bench's window then opening 14 us after the LO start (the settling at tt takes under 4 us). The extracted core carries the mismatch of every finger group through m and mult.

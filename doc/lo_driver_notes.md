@@ -25,7 +25,7 @@ The table comes from the lo_driver bench through `signoff sim signoff/mixer.toml
 
 The tail now copies its reference within 2.6 % over these corners, against 30.5 to 32.8 when the reference was one 1 um device and the tail one 33-finger device. Reference and tail are copies of one finger (m = 33, mult = 33), so the kit's threshold shift, which scales with the instance's total width, is the same for both. The remaining spread is the drain-voltage difference that the 33rd finger makes up at tt.
 
-On the drawn core the LO at the weaker gate is 157 to 196 mV over the CI corners (row core_lo_amp of signoff/mixer_core.toml).
+On the drawn core with its driver (core_lo bench, extracted core, VB and VCAS held) the LO at the weaker gate is 163.0 mV at tt, 124.1 mV at ss_cold and 194.2 mV at ff_hot (row core_lo_amp of signoff/mixer_core.toml, CI run of commit fdf16a2).
 
 ## Earlier attempts
 

@@ -30,7 +30,18 @@ About 25 fF of each gate's 32 fF is what Magic extracts between the plates and t
 
 ## Extraction against the schematic
 
-EXTRACTION_TABLE
+The mixer bench at the CI corners without mismatch, once on the schematic of the core without any wiring (`signoff sim signoff/mixer.toml mixer --schematic`, at the commit that added this note) and once on the extracted core (the CI run of the same commit).
+
+| Corner | HI gain, schematic (dB) | HI gain, extracted (dB) | Loss (dB) | LO gain, schematic (dB) | LO gain, extracted (dB) | Loss (dB) | LO at the gate, schematic / extracted (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 21.14 | 19.16 | 1.99 | 17.62 | 15.80 | 1.82 | 198 / 162 |
+| ss_cold | 21.92 | 19.87 | 2.05 | 18.07 | 16.18 | 1.89 | 140 / 115 |
+| ff_hot | 17.99 | 16.09 | 1.90 | 15.84 | 14.21 | 1.64 | 263 / 216 |
+| slown_fastp_hot | 20.30 | 18.52 | 1.79 | 17.18 | 15.48 | 1.70 | 229 / 191 |
+| ff_hot_high_rc | 19.16 | 16.64 | 2.53 | 16.79 | 14.59 | 2.20 | 192 / 156 |
+
+- The extraction costs 1.6 to 2.5 dB of gain, mostly through the LO swing at the gates, which falls by about a fifth under the extracted gate, driver and capacitor-plate loads. The schematic here has no wire loads in the core at all; before the layout it carried estimates (20 fF per gate, 23 fF per driver output).
+- The gain on the extracted core is at least 16.1 dB in the HI range and 14.2 dB in the LO range at every CI corner, above the 15 and 10 dB aimed at for the extracted core.
 
 ## Planted fault
 
