@@ -40,7 +40,7 @@ XRD VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=970
 
 * SLEW ASSIST
 * Off near balance. Once IFI falls below about 0.35 to 0.6 V (LO start, MODE to LO), DET rises, XAS
-* pulls the compensation node down at 40 to 100 mV/us, far faster than the OTA's 10 mV/us, and XAB
+* sinks 1.5 to 4 uA from the compensation node, several times what the OTA's tail gives, and XAB
 * shorts the output filter so that VB follows without lag. With the filter in the path VB lagged by
 * 15 to 40 mV when DET fell, which drove IFI toward VDD.
 XAP DET ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -32,7 +32,7 @@ mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl o
 
 ## Results
 
-The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `.ci/run` on a fresh clone of commit fdf16a2 (`signoff run` on both configurations, 19.5 minutes on 8 cores, 122 minutes of CPU). Later commits changed only documents. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks. signoff's own table labels these figures "met on the schematic"; ptat_ref and dc_servo are the blocks that are not drawn. The datasheet is not written yet.
+The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `.ci/run` on a fresh clone of commit fdf16a2 (`signoff run` on both configurations, 19.5 minutes on 8 cores, 122 minutes of CPU). Later commits changed only documents and comments. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks. signoff's own table labels these figures "met on the schematic"; ptat_ref and dc_servo are the blocks that are not drawn. The datasheet is not written yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|

@@ -26,7 +26,7 @@ The OTA's transconductance lags by about 60 degrees at 1.6 MHz: the mirror pole 
 
 ## Slew assist
 
-When the LO starts from the LO-off operating point the core needs VB about 100 to 200 mV lower, and IFI falls to VSS until the servo gets there. The OTA slews VBO at about 29 mV/us with IFI at VSS (ota bench), which was too slow at a hot skewed corner. A detector therefore compares IFI with the threshold of an nfet_01v8 (four 5 um fingers at L = 0.15 um) loaded by one tail unit: once IFI falls below about 0.35 to 0.6 V, DET rises. DET turns on an nfet_01v8 of W = 0.42 um, L = 16 um that sinks 1.5 to 4 uA from VBO, and an nfet_01v8 switch that shorts the 150 kohm filter resistor while it acts, so that VB follows VBO without lag. Near balance DET sits within a few mV of VSS, and both devices are off.
+When the LO starts from the LO-off operating point the core needs VB about 100 to 200 mV lower, and IFI falls to VSS until the servo gets there. The first circuit's OTA alone slewed VB at about 10 mV/us there, which was too slow at a hot skewed corner. A detector therefore compares IFI with the threshold of an nfet_01v8 (four 5 um fingers at L = 0.15 um) loaded by one tail unit: once IFI falls below about 0.35 to 0.6 V, DET rises. DET turns on an nfet_01v8 of W = 0.42 um, L = 16 um that sinks 1.5 to 4 uA from VBO, and an nfet_01v8 switch that shorts the 150 kohm filter resistor while it acts, so that VB follows VBO without lag. Near balance DET sits within a few mV of VSS, and both devices are off.
 
 An up assist that read the mirror node DA was tried and removed: DA has a time constant of about 0.5 us, so the assist engaged late, and at power-up it fought the down assist. Power-up and the change from the LO to the HI range rely on the OTA's own up slew of 6 to 14 mV/us (ota bench), and their times are in the note "Corners, crossings and recovery".
 
@@ -47,6 +47,6 @@ The ota bench (benches/ota.sp) through `signoff sim` at the CI corners, schemati
 | idd_ua | 4.50 | 3.59 | 5.34 | 5.26 |
 | itail_ua (each tail) | 0.356 | 0.276 | 0.426 | 0.426 |
 
-- The down slew with a 0.5 V step includes the assist where IFI crosses its threshold (not at ff_hot, where the threshold is lowest).
+- The down slews include the assist wherever IFI lies below its threshold, which a 0.5 V step does not reach at ff_hot, where the threshold is lowest. They are averages from 3 to 13 us, and VB reaches its floor within that time when the assist acts, so they understate the assist's own rate.
 - In the whole mixer the servo_loop bench gives the phase margin and crossover in both ranges at every corner (row servo_phase_margin), and the mixer bench prints vb_v.
 - The project row if_dc_mismatch holds the IF DC error over the 20 mismatch samples of the CI run. The degeneration of 20 doubles the offset that tail and mirror mismatch give, against the first circuit's 10.
