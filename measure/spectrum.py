@@ -94,7 +94,9 @@ def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
     change = settled_if(time, v_if)
     if_tone = tone(time, v_if, F_IF)
     lo_at_if = tone(time, v_if, F_LO)
-    lo_at_gate = min(tone(time, v_g1, F_LO), tone(time, v_g2, F_LO))
+    lo_at_gate1 = tone(time, v_g1, F_LO)
+    lo_at_gate2 = tone(time, v_g2, F_LO)
+    lo_at_gate = min(lo_at_gate1, lo_at_gate2)
     if if_tone <= 0 or lo_at_if <= 0:
         raise WaveformError("a tone at the IF output is exactly zero")
     supply = -mean(time, i_vdd)
@@ -108,8 +110,8 @@ def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
         "if_dc_mv": (level - vdd / 2) * 1e3,
         "idd_ua": supply * 1e6,
         "lo_gate_mv": lo_at_gate * 1e3,
-        "lo_gate1_mv": tone(time, v_g1, F_LO) * 1e3,
-        "lo_gate2_mv": tone(time, v_g2, F_LO) * 1e3,
+        "lo_gate1_mv": lo_at_gate1 * 1e3,
+        "lo_gate2_mv": lo_at_gate2 * 1e3,
         "if_drift_mv": change * 1e3,
     }
 
