@@ -25,6 +25,8 @@ help:
 	@echo "make crossings        block benches and the whole mixer at the crossings (hours of CPU)"
 	@echo "make recovery         LO start, MODE changes and power-up at the CI corners (hours of CPU)"
 	@echo "make layout           draw mixer_core, DRC, LVS and its row, then the mixer at tt on the extracted core"
+	@echo "make model            compile the Verilog-A model and run the model bench at typical"
+	@echo "make sweep            model records at typical: gain against LO, two tones, spurs, compression"
 	@echo "make test             measurement tests and signoff on every configuration (the CI command)"
 
 venv: build/venv/bin/python3
@@ -94,8 +96,15 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-model sweep:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The model bench compiles model/shm_pair.va in its own run folder; make model also leaves a copy
+# in build/model for other simulators.
+model: venv extract
+	mkdir -p build/model
+	openvaf model/shm_pair.va -o build/model/shm_pair.osdi
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/sim/model_tt
+
+sweep: model
+	python3 measure/model_sweep.py build/sim/model_tt/spec/model/tt doc
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,328 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spectrum import DRIFT_LIMIT, F_IF, F_LO, F_RF, RF_AMPLITUDE, WaveformError, check_window, drift, mixer_figures, read_wrdata, tone  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCE = ROOT / "model" / "shm_pair.va"
+F_CM = 2 * F_LO
+
+# MODEL RUNS
+MODEL_SETTLE = 0.2e-6  # the IF node settles in tens of ns and the hold starts in balance
+MODEL_WINDOW = 1e-6
+MODEL_GRID = 2e6  # the IF and every harmonic of it, each a whole number of periods per half window
+MODEL_DRIFT_SHARE = 0.005
+MODEL_STEP = 5e-12  # the gain moves by 0.18 dB at 25 ps and by 0.006 dB at 5 ps against 2.5 ps
+COMPRESSION_DB = 1.0
+P1DB_START = 50e-3
+P1DB_LIMIT = 2.0  # open-circuit RF amplitude beyond which no search goes
+P1DB_RUNS = 8
+P1DB_TOLERANCE_DB = 0.01
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NGSPICE
+def write_deck(template, folder, tokens):
+    text = (DECKS / template).read_text()
+    for key in sorted(tokens, key=len, reverse=True):
+        text = text.replace("$" + key, tokens[key])
+    left = re.findall(r"\$[A-Z][A-Z_]+", text)
+    if left:
+        raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    deck = folder / template
+    deck.write_text(text)
+    return deck
+
+
+def run_spice(deck, folder):
+    """Runs one deck in batch mode and returns its output. A non-zero exit or an error line fails."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|Error|ERROR)\b", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{deck.name} failed (exit {result.returncode}): {' | '.join(errors[:3])}")
+    return log
+
+
+def printed(log, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if not found:
+            raise BenchError(f"the run printed no {name}")
+        value = float(found[-1])
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        values[name] = value
+    return values
+
+
+def compile_model(folder):
+    target = folder / "shm_pair.osdi"
+    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"openvaf failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return target
+
+
+# TONES
+def phasor(time, values, frequency):
+    """Complex amplitude X with values ~ |X| cos(2 pi f t + arg X), over whole periods."""
+    check_window(time, length=0)
+    samples = np.asarray(values[:-1], dtype=float)
+    turn = np.exp(-2j * np.pi * frequency * np.asarray(time[:-1]))
+    return 2 * np.dot(samples, turn) / len(samples)
+
+
+def degrees(angle):
+    return (math.degrees(angle) + 180) % 360 - 180
+
+
+# BLOCK SIMULATIONS
+def block_parameters(folder, tokens):
+    """The model's parameters from the drawn core, driver, load and servo input at this corner."""
+    log = run_spice(write_deck("blocks.sp", folder, tokens), folder)
+    offset = run_spice(write_deck("pair_offset.sp", folder, tokens), folder)
+    return read_blocks(folder, log, offset)
+
+
+def read_blocks(folder, log, offset):
+    values = printed(log, ["itot", "vt", "n_slope", "vb_start", "ldp_mean", "ldn_mean"])
+    if not 1.0 < values["n_slope"] < 6.0:
+        raise BenchError(f"the large-signal slope {values['n_slope']:.3g} is not plausible")
+
+    gates = read_wrdata(folder / "gates.txt", ["time", "gate1", "gate2", "ifi_current"])
+    time = gates["time"]
+    lo1 = phasor(time, gates["gate1"], F_LO)
+    lo2 = phasor(time, gates["gate2"], F_LO)
+    cm = (phasor(time, gates["gate1"], F_CM) + phasor(time, gates["gate2"], F_CM)) / 2
+    rf = (abs(phasor(time, gates["gate1"], F_RF)) + abs(phasor(time, gates["gate2"], F_RF))) / 2
+    if_current = abs(phasor(time, gates["ifi_current"], F_IF))
+
+    load = read_wrdata(folder / "load.txt", ["time", "ifi", "if", "ifi_current"])
+    time = load["time"]
+    probe = phasor(time, load["ifi"], F_IF)
+    admittance = -phasor(time, load["ifi_current"], F_IF) / probe
+    transfer = phasor(time, load["if"], F_IF) / probe
+    output = admittance / transfer  # IF current into IFI per volt at the IF pin
+    if output.real <= 0:
+        raise BenchError("the IF load has no positive resistance at 2 MHz")
+
+    dvt = printed(offset, ["dvt"])["dvt"]
+
+    return {
+        "n": values["n_slope"],
+        "itot": values["itot"],
+        "vt": values["vt"],
+        "dvt": dvt,
+        "rif": 1 / output.real,
+        "cif": output.imag / (2 * np.pi * F_IF),
+        "k_rf": rf / RF_AMPLITUDE,
+        "lo1_amp": abs(lo1),
+        "lo2_amp": abs(lo2),
+        "lo2_deg": degrees(np.angle(lo2) - np.angle(lo1)),
+        "cm_amp": abs(cm),
+        "cm_deg": degrees(np.angle(cm) - 2 * np.angle(lo1)),
+        "vb_start": values["vb_start"],
+        "ldp_mean": values["ldp_mean"],
+        "ldn_mean": values["ldn_mean"],
+        "g_mix": if_current / rf,
+    }
+
+
+SOURCES = {
+    "n": "blocks.sp, mean core current 5 mV either side of I_tot with the LO running",
+    "itot": "blocks.sp, load current into IFI at mid-supply with the core off",
+    "dvt": "pair_offset.sp, each device alone at half of I_tot",
+    "rif": "blocks.sp, 2 MHz probe on IFI with the LO running, real part",
+    "cif": "blocks.sp, 2 MHz probe on IFI with the LO running, imaginary part",
+    "k_rf": "blocks.sp, 868 MHz at the gates per 1 mV open-circuit RF",
+    "lo1_amp": "blocks.sp, 433 MHz at G1 with the real driver",
+    "lo2_amp": "blocks.sp, 433 MHz at G2 with the real driver",
+    "lo2_deg": "blocks.sp, phase of the LO at G2 against G1",
+    "cm_amp": "blocks.sp, common-mode 866 MHz at the gates",
+    "cm_deg": "blocks.sp, phase of the common-mode 866 MHz against twice the LO at G1",
+}
+
+
+# MODEL
+def hold_start(parameters, tones):
+    """Bias at which the mean of I_1 + I_2 is I_tot for this drive, so that a run starts in balance.
+    tones holds (open-circuit amplitude, frequency) for each RF tone."""
+    nvt = parameters["n"] * parameters["vt"]
+    time = np.arange(0, 10e-6, 2.5e-12)
+    common = parameters["cm_amp"] * np.cos(2 * np.pi * F_CM * time + math.radians(parameters["cm_deg"]))
+    for amplitude, frequency in tones:
+        common = common + amplitude * parameters["k_rf"] * np.cos(2 * np.pi * frequency * time)
+    gate1 = common + parameters["lo1_amp"] * np.cos(2 * np.pi * F_LO * time)
+    gate2 = common + parameters["lo2_amp"] * np.cos(2 * np.pi * F_LO * time + math.radians(parameters["lo2_deg"]))
+    total = np.exp((gate1 + parameters["dvt"] / 2) / nvt) + np.exp((gate2 - parameters["dvt"] / 2) / nvt)
+    return -nvt * math.log(np.mean(total) / 2)
+
+
+def run_model(folder, parameters, tones, vdd, temp, window=MODEL_WINDOW, tag="model"):
+    """One transient of the Verilog-A pair with one or two RF tones. Returns the window's time and IF."""
+    if not 1 <= len(tones) <= 2:
+        raise BenchError("the model deck takes one or two RF tones")
+    (rf_amp, rf_hz), (rf2_amp, rf2_hz) = (list(tones) + [(0.0, F_RF)])[:2]
+    lines = [
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param n={parameters['n']:.9g} itot={parameters['itot']:.9g} dvt={parameters['dvt']:.9g}",
+        f".param rif={parameters['rif']:.9g} cif={parameters['cif']:.9g}",
+        f".param lo1_amp={parameters['lo1_amp']:.9g} lo2_amp={parameters['lo2_amp']:.9g} lo2_deg={parameters['lo2_deg']:.9g}",
+        f".param cm_amp={parameters['cm_amp']:.9g} cm_deg={parameters['cm_deg']:.9g}",
+        f".param rf_amp={rf_amp * parameters['k_rf']:.9g} rf_hz={rf_hz:.12g}",
+        f".param rf2_amp={rf2_amp * parameters['k_rf']:.9g} rf2_hz={rf2_hz:.12g}",
+    ]
+    tokens = {
+        "PARAMETERS": "\n".join(lines),
+        "HOLD": f"{hold_start(parameters, tones):.9g}",
+        "MID": f"{vdd / 2:.9g}",
+        "START": f"{MODEL_SETTLE:.9g}",
+        "STOP": f"{MODEL_SETTLE + window:.9g}",
+        "STEP": f"{MODEL_STEP:.9g}",
+    }
+    run_folder = folder / tag
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / "shm_pair.osdi").write_bytes((folder / "shm_pair.osdi").read_bytes())
+    run_spice(write_deck("shm_model.sp", run_folder, tokens), run_folder)
+    data = read_wrdata(run_folder / "window.txt", ["time", "if"])
+    return data["time"], data["if"]
+
+
+def settled_model(time, v_if, if_amplitude, window=MODEL_WINDOW, grid=MODEL_GRID):
+    """The hold must have started in balance. A large IF makes the simulator's mean current
+    differ from the exact mean by a few tenths of a percent, which the hold then takes up, so
+    the drift may reach 0.5 % of the IF amplitude, where its leak into the IF bin is under 0.01 dB."""
+    check_window(time, window, grid)
+    change = drift(time, v_if, grid)
+    if abs(change) > max(DRIFT_LIMIT, MODEL_DRIFT_SHARE * if_amplitude):
+        raise WaveformError(f"the model's IF mean drifts by {change * 1e3:.3f} mV across the window; the hold is not in balance")
+    return change
+
+
+def model_gain_db(folder, parameters, rf_amp, vdd, temp, tag):
+    time, v_if = run_model(folder, parameters, [(rf_amp, F_RF)], vdd, temp, tag=tag)
+    if_amplitude = tone(time, v_if, F_IF, MODEL_GRID)
+    settled_model(time, v_if, if_amplitude)
+    return 20 * math.log10(if_amplitude / rf_amp)
+
+
+def compression_point(folder, parameters, vdd, temp, small_gain_db):
+    """Open-circuit RF amplitude at which the model's gain is 1 dB under its small-signal gain.
+
+    Compression grows about as the square of the amplitude, so each step takes the power law
+    through the last two points (the square at first) to the 1 dB point.
+    """
+    amplitude, previous = P1DB_START, None
+    for _ in range(P1DB_RUNS):
+        compression = small_gain_db - model_gain_db(folder, parameters, amplitude, vdd, temp, f"p1db_{amplitude * 1e3:.5g}mv")
+        if abs(compression - COMPRESSION_DB) < P1DB_TOLERANCE_DB:
+            return amplitude
+        power = 2.0
+        if previous is not None and previous[1] > 0 and compression > 0 and previous[0] != amplitude:
+            power = math.log(compression / previous[1]) / math.log(amplitude / previous[0])
+        previous = (amplitude, compression)
+        if compression <= 0 or power <= 0:
+            amplitude *= 2
+        else:
+            amplitude *= min(4.0, max(0.25, (COMPRESSION_DB / compression) ** (1 / power)))
+        if amplitude > P1DB_LIMIT:
+            raise BenchError(f"the model does not compress by 1 dB below {P1DB_LIMIT:g} V")
+    raise BenchError(f"the 1 dB compression point was not found in {P1DB_RUNS} runs")
+
+
+# TRANSISTORS
+def transistor_gain_db(folder, tokens, parameters, vdd):
+    run_tokens = dict(
+        tokens,
+        VB_START=f"{parameters['vb_start']:.6f}",
+        MID=f"{vdd / 2:.6f}",
+        LDP_START=f"{parameters['ldp_mean']:.6f}",
+        LDN_START=f"{parameters['ldn_mean']:.6f}",
+    )
+    log = run_spice(write_deck("mixer_warm.sp", folder, run_tokens), folder)
+    data = read_wrdata(folder / "window.txt", ["time", "if", "gate1", "gate2", "supply"])
+    figures = mixer_figures(data["time"], data["if"], data["gate1"], data["gate2"], data["supply"], vdd)
+    seconds = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
+    if not seconds:
+        raise BenchError("mixer_warm.sp gives no analysis time")
+    return figures, float(seconds[-1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    tokens = {
+        "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
+        "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": str(ROOT),
+    }
+
+    parameters = block_parameters(folder, tokens)
+    (folder / "block_parameters.json").write_text(json.dumps(parameters, indent=2))
+    compile_model(folder)
+    small_gain = model_gain_db(folder, parameters, RF_AMPLITUDE, vdd, temp, "small_signal")
+    transistors, transistor_seconds = transistor_gain_db(folder, tokens, parameters, vdd)
+    p1db = compression_point(folder, parameters, vdd, temp, small_gain)
+
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": vdd,
+        "temp": temp,
+        "parameters": parameters,
+        "sources": SOURCES,
+        "model_gain_db": small_gain,
+        "transistor_gain_db": transistors["gain_db"],
+        "p1db_v": p1db,
+    }
+    (folder / "model_parameters.json").write_text(json.dumps(record, indent=2))
+
+    for name, source in SOURCES.items():
+        print(f"source of {name}: {source}")
+    figures = {
+        "gain_db": small_gain,
+        "gain_error_db": small_gain - transistors["gain_db"],
+        "p1db_mv": p1db * 1e3,
+        "mixer_gain_db": transistors["gain_db"],
+        "mixer_if_drift_mv": transistors["if_drift_mv"],
+        "mixer_analysis_s": transistor_seconds,
+        "n": parameters["n"],
+        "itot_ua": parameters["itot"] * 1e6,
+        "dvt_mv": parameters["dvt"] * 1e3,
+        "rif_kohm": parameters["rif"] / 1e3,
+        "cif_ff": parameters["cif"] * 1e15,
+        "k_rf": parameters["k_rf"],
+        "lo1_mv": parameters["lo1_amp"] * 1e3,
+        "lo2_mv": parameters["lo2_amp"] * 1e3,
+        "lo2_deg": parameters["lo2_deg"],
+        "cm866_mv": parameters["cm_amp"] * 1e3,
+        "cm866_deg": parameters["cm_deg"],
+        "vb_start_v": parameters["vb_start"],
+        "g_mix_ms": parameters["g_mix"] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, OSError, KeyError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,287 @@
+import json
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_bench as bench  # noqa: E402
+from spectrum import F_IF, F_LO, F_RF, RF_AMPLITUDE, tone  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+WORKERS = 4
+
+# RECORDS
+LO_SWEEP = np.round(np.arange(0.10, 0.801, 0.05), 3)  # V peak, G1 less G2
+COMPRESSION_SWEEP = [1e-3, 3e-3, 10e-3, 20e-3, 40e-3, 60e-3, 80e-3, 100e-3, 130e-3, 160e-3, 200e-3, 250e-3, 300e-3]
+TWO_TONE_SECOND = F_RF + 0.2e6
+TWO_TONE_AMPLITUDES = [5e-3, 10e-3, 20e-3, 40e-3]  # open-circuit, each tone
+TWO_TONE_WINDOW = 10e-6  # halves of 5 us hold whole periods of the 0.2 MHz spacing
+TWO_TONE_GRID = 0.2e6
+SPUR_AMPLITUDE = 10e-3
+SPUR_ORDERS = [(m, n) for n in (1, 2, 3) for m in range(1, 7)]
+
+
+def lo_scaled(parameters, differential):
+    """The same drive with the LO at both gates scaled to a peak of differential volts, G1 less G2."""
+    scale = differential / (parameters["lo1_amp"] + parameters["lo2_amp"])
+    return dict(parameters, lo1_amp=parameters["lo1_amp"] * scale, lo2_amp=parameters["lo2_amp"] * scale)
+
+
+def lo_sweep(folder, parameters, vdd, temp):
+    def one(differential):
+        return bench.model_gain_db(folder, lo_scaled(parameters, differential), RF_AMPLITUDE, vdd, temp, f"lo_{differential * 1e3:.0f}mv")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(one, LO_SWEEP))
+
+
+def compression_sweep(folder, parameters, vdd, temp):
+    def one(amplitude):
+        return bench.model_gain_db(folder, parameters, amplitude, vdd, temp, f"compression_{amplitude * 1e3:.0f}mv")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(one, COMPRESSION_SWEEP))
+
+
+def two_tone(folder, parameters, vdd, temp):
+    """Wanted products at 2.0 and 2.2 MHz and third-order products at 1.8 and 2.4 MHz, at the IF."""
+
+    def one(amplitude):
+        tones = [(amplitude, F_RF), (amplitude, TWO_TONE_SECOND)]
+        time, v_if = bench.run_model(folder, parameters, tones, vdd, temp, TWO_TONE_WINDOW, f"two_tone_{amplitude * 1e3:.0f}mv")
+        wanted = [tone(time, v_if, frequency, TWO_TONE_GRID) for frequency in (2.0e6, 2.2e6)]
+        third = [tone(time, v_if, frequency, TWO_TONE_GRID) for frequency in (1.8e6, 2.4e6)]
+        bench.settled_model(time, v_if, max(wanted), TWO_TONE_WINDOW, TWO_TONE_GRID)
+        return {"amplitude": amplitude, "wanted": float(np.mean(wanted)), "third": float(np.mean(third))}
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(one, TWO_TONE_AMPLITUDES))
+
+
+def spur_runs():
+    """RF frequencies that reach the 2 MHz IF through m LO - n RF = +/- IF."""
+    runs = []
+    for m, n in SPUR_ORDERS:
+        for sign in (1, -1):
+            frequency = (m * F_LO + sign * F_IF) / n
+            runs.append({"m": m, "n": n, "frequency": frequency})
+    return runs
+
+
+def spur_table(folder, parameters, vdd, temp):
+    def one(run):
+        denominator = run["n"]
+        window = 2e-6 * denominator  # a whole number of periods of every product, in each half
+        grid = 1e6 / denominator
+        tag = f"spur_{run['m']}_{run['n']}_{run['frequency'] / 1e6:.3f}"
+        time, v_if = bench.run_model(folder, parameters, [(SPUR_AMPLITUDE, run["frequency"])], vdd, temp, window, tag)
+        level = tone(time, v_if, F_IF, grid)
+        bench.settled_model(time, v_if, level, window, grid)
+        return dict(run, level=level)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(one, spur_runs()))
+
+
+# PLOTS
+def plot_lo(path, gains, parameters, transistor_gain):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    axes.plot(LO_SWEEP, gains, "o-", label="model, tt")
+    operating = parameters["lo1_amp"] + parameters["lo2_amp"]
+    axes.plot([operating], [transistor_gain], "s", color="C3", label="transistors at the driver's LO, tt")
+    axes.set_xlabel("LO at the gates, V peak (G1 less G2)")
+    axes.set_ylabel("HI conversion gain, dB")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_compression(path, gains, small_gain, p1db):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    axes.semilogx(np.array(COMPRESSION_SWEEP) * 1e3, gains, "o-", label="model, tt")
+    axes.axhline(small_gain - 1, color="C3", linestyle="--", linewidth=1, label="1 dB under small-signal")
+    axes.axvline(p1db * 1e3, color="C2", linestyle=":", linewidth=1, label=f"P1dB {p1db * 1e3:.0f} mV")
+    axes.set_xlabel("RF amplitude, mV peak open-circuit")
+    axes.set_ylabel("HI conversion gain, dB")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_two_tone(path, results, iip3):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    amplitude = np.array([result["amplitude"] for result in results])
+    wanted = np.array([result["wanted"] for result in results])
+    third = np.array([result["third"] for result in results])
+    line = np.logspace(math.log10(amplitude[0]), math.log10(iip3 * 1.5), 50)
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    axes.loglog(amplitude * 1e3, wanted, "o", label="wanted, 2.0 and 2.2 MHz")
+    axes.loglog(amplitude * 1e3, third, "s", label="third order, 1.8 and 2.4 MHz")
+    axes.loglog(line * 1e3, wanted[0] * line / amplitude[0], "C0--", linewidth=1)
+    axes.loglog(line * 1e3, third[0] * (line / amplitude[0]) ** 3, "C1--", linewidth=1)
+    axes.axvline(iip3 * 1e3, color="C2", linestyle=":", linewidth=1, label=f"IIP3 {iip3 * 1e3:.0f} mV")
+    axes.set_xlabel("each RF tone, mV peak open-circuit")
+    axes.set_ylabel("IF amplitude, V")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# RECORD
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+def write_record(path, run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs):
+    wanted = next(spur for spur in spurs if spur["m"] == 2 and spur["n"] == 1 and abs(spur["frequency"] - F_RF) < 1)
+    lines = [
+        "# Model sweeps at tt",
+        "",
+        "Generated by measure/model_sweep.py (make sweep); do not edit by hand.",
+        "",
+        f"Run: make sweep on {commit()}, from the model bench at tt in {run_folder.relative_to(ROOT)}. "
+        "Every figure below is a model figure: the Verilog-A pair of model/shm_pair.va with the parameters that the "
+        "block simulations of the drawn core gave at tt, in ngspice with a 5 ps step.",
+        "",
+        "## Parameters",
+        "",
+        "| Parameter | Value | Source |",
+        "|---|---|---|",
+    ]
+    units = {
+        "n": (1, ""),
+        "itot": (1e6, " uA"),
+        "dvt": (1e3, " mV"),
+        "rif": (1e-3, " kohm"),
+        "cif": (1e15, " fF"),
+        "k_rf": (1, ""),
+        "lo1_amp": (1e3, " mV"),
+        "lo2_amp": (1e3, " mV"),
+        "lo2_deg": (1, " deg"),
+        "cm_amp": (1e3, " mV"),
+        "cm_deg": (1, " deg"),
+    }
+    for name, (scale, unit) in units.items():
+        lines.append(f"| {name} | {parameters[name] * scale:.4g}{unit} | {bench.SOURCES[name]} |")
+    lines += [
+        "",
+        f"The model's small-signal HI gain is {small_gain:.2f} dB, and the transistor mixer at the same corner gives "
+        f"{record['transistor_gain_db']:.2f} dB (extracted core, whole mixer from the model bench's warm start).",
+        "",
+        "## Gain against LO amplitude",
+        "",
+        "The LO at both gates is scaled together, with the common-mode 866 MHz held at the level that the driver gives. "
+        f"The driver puts {(parameters['lo1_amp'] + parameters['lo2_amp']) * 1e3:.0f} mV peak (G1 less G2) on the gates at tt.",
+        "",
+        "![gain against LO](model_gain_vs_lo.png)",
+        "",
+        "| LO, V peak (G1 less G2) | HI gain, dB |",
+        "|---|---|",
+    ]
+    lines += [f"| {differential:.2f} | {gain:.2f} |" for differential, gain in zip(LO_SWEEP, lo_gains)]
+    lines += [
+        "",
+        "## Compression",
+        "",
+        f"The 1 dB compression point is {p1db * 1e3:.1f} mV peak open-circuit RF (the model bench's search).",
+        "",
+        "![compression](model_compression.png)",
+        "",
+        "| RF, mV peak | HI gain, dB |",
+        "|---|---|",
+    ]
+    lines += [f"| {amplitude * 1e3:.0f} | {gain:.2f} |" for amplitude, gain in zip(COMPRESSION_SWEEP, compression)]
+    lines += [
+        "",
+        "## Two tones",
+        "",
+        f"RF tones at 868.0 and 868.2 MHz of equal amplitude give the IF at 2.0 and 2.2 MHz and third-order products "
+        f"at 1.8 and 2.4 MHz. The input third-order intercept, extrapolated from the lowest level, is {iip3 * 1e3:.0f} mV "
+        "peak open-circuit for each tone.",
+        "",
+        "![two tones](model_two_tone.png)",
+        "",
+        "| Each tone, mV peak | Wanted, mV | Third order, uV | Wanted less third order, dB | IIP3, mV |",
+        "|---|---|---|---|---|",
+    ]
+    for result in two_tone_results:
+        ratio = result["wanted"] / result["third"]
+        lines.append(
+            f"| {result['amplitude'] * 1e3:.0f} | {result['wanted'] * 1e3:.3f} | {result['third'] * 1e6:.2f} | "
+            f"{20 * math.log10(ratio):.1f} | {result['amplitude'] * math.sqrt(ratio) * 1e3:.0f} |"
+        )
+    lines += [
+        "",
+        "## Spurious responses",
+        "",
+        f"An RF tone of {SPUR_AMPLITUDE * 1e3:.0f} mV peak open-circuit at each frequency that reaches the 2 MHz IF through "
+        "m LO - n RF, against the wanted response (m = 2, n = 1, 868 MHz) at the same amplitude. The model takes k_RF as flat, "
+        "so the levels leave out the RF input network's response away from 868 MHz. With no pair mismatch at this corner, "
+        "the odd-m responses rest on the common-mode 866 MHz alone and sit near the simulation's floor.",
+        "",
+        "| m | n | RF, MHz | Level, dBc |",
+        "|---|---|---|---|",
+    ]
+    for spur in spurs:
+        level = 20 * math.log10(spur["level"] / wanted["level"]) if spur["level"] > 0 else float("-inf")
+        lines.append(f"| {spur['m']} | {spur['n']} | {spur['frequency'] / 1e6:.3f} | {level:.1f} |")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    run_folder = Path(sys.argv[1]).resolve()
+    doc = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else ROOT / "doc"
+    record = json.loads((run_folder / "model_parameters.json").read_text())
+    parameters = record["parameters"]
+    vdd, temp = record["vdd"], record["temp"]
+    work = ROOT / "build" / "sweep"
+    work.mkdir(parents=True, exist_ok=True)
+    bench.compile_model(work)
+
+    small_gain = record["model_gain_db"]
+    p1db = record["p1db_v"]
+    lo_gains = lo_sweep(work, parameters, vdd, temp)
+    compression = compression_sweep(work, parameters, vdd, temp)
+    two_tone_results = two_tone(work, parameters, vdd, temp)
+    lowest = two_tone_results[0]
+    iip3 = lowest["amplitude"] * math.sqrt(lowest["wanted"] / lowest["third"])
+    spurs = spur_table(work, parameters, vdd, temp)
+
+    plot_lo(doc / "model_gain_vs_lo.png", lo_gains, parameters, record["transistor_gain_db"])
+    plot_compression(doc / "model_compression.png", compression, small_gain, p1db)
+    plot_two_tone(doc / "model_two_tone.png", two_tone_results, iip3)
+    write_record(doc / "model_sweeps.md", run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs)
+    print(f"model sweeps written to {doc / 'model_sweeps.md'}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, bench.WaveformError, OSError, KeyError, ValueError) as error:
+        print(f"model_sweep: {error}", file=sys.stderr)
+        sys.exit(1)
