@@ -29,11 +29,12 @@ help:
 	@echo "make sweep            model records at typical: gain against LO, two tones, spurs, compression"
 	@echo "make test             measurement tests and signoff on every configuration (the CI command)"
 
-venv: build/venv/bin/python3
+venv: build/venv/installed
 
-build/venv/bin/python3: requirements.txt
+build/venv/installed: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
 
 mode:
 	@test -n "$(HI_VALUE)" || { echo "MODE must be HI or LO"; exit 2; }

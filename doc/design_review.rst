@@ -21,8 +21,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - rows startup_current, startup_fast and startup_slow (startup bench, iref_ua at every corner).
    * - An exponential-law model with the subthreshold slope reads the HI gain 6 to 7 dB high.
      - serious
-     - The model takes n as the large-signal slope with the LO running, which the shm_core bench prints as n_slope.
-     - row model_agreement, pending until the model is built.
+     - The model takes n as the large-signal slope with the LO running, I_tot / (V_T dI_mean / dV_B) at I_tot, from the drawn core's block runs at each corner (model note "Verilog-A model notes").
+     - row model_agreement (model bench, every CI corner): the model reads 0.09 to 0.80 dB above the transistors; row model_function_typ at tt.
    * - After LO start the servo must lower VB by 70 to 150 mV, and a plain weak-inversion OTA needs about 60 us, which puts the mixer bench over its CPU budget.
      - serious
      - A degenerated lvt input pair (D of about 10) slews at about 10 mV/us with IFI at VSS. The mixer post script fails a window whose IF mean drifts by more than 1 mV between its halves.
@@ -129,3 +129,23 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
      - minor
      - Removed with the up assist.
      - as the previous row.
+   * - Building the model: n taken as the slope between two biases 60 mV apart (the shm_core bench's method) left the model 1.44 dB under the transistors at ff_hot and 1.07 dB under at slown_fastp_hot, and 0.69 dB over at ss_cold.
+     - serious
+     - n is the local slope 5 mV either side of the bias that gives I_tot with the LO running, as its definition asks.
+     - row model_agreement at every CI corner.
+   * - Building the model: a hold that crossed over at 100 kHz took part in the IF and added 0.14 dB at 2 MHz, where the real servo's loop gain is about -48 dB.
+     - minor
+     - The hold crosses over at 1 kHz, and each model run starts it at the bias that its drive needs.
+     - tests/test_model_bench.py holds the model to its closed form (g_mix = I_tot / (n V_T) I2(x) / I0(x) into R_IF and C_IF) within 0.02 dB.
+   * - Building the model: started cold, the transistor mixer needs 18 us of servo settling per corner, about 150 s of CPU each, which with the model bench's block runs would put CI over its budget.
+     - minor
+     - The model bench starts VB, the compensation node, IFI and the driver outputs at the values that its block run found, and opens its 2 us window after 6 us. The drift check of the mixer bench still applies, and the gains agree with the mixer bench's within 0.02 dB.
+     - the model bench's printed mixer_gain_db and mixer_if_drift_mv at every CI corner.
+   * - Planted circuit faults: the LO driver's reference mirror in ptat_ref written with L = 8 um (39 mV per gate at tt), and the servo's compensation capacitor written with m = 2.
+     - test
+     - The first moves the model's LO parameter and its gain (8.8 dB at tt); the second cuts the phase margin to 17 to 26 degrees.
+     - [[fault]] entries of signoff/mixer.toml: rows model_function_typ (model bench) and servo_phase_margin (servo_loop bench).
+   * - The IP has no clocked logic (MODE is a static pin), so there is no RTL, no logic bench and no OpenROAD flow to review.
+     - none
+     - Nothing to build.
+     - none needed.

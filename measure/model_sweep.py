@@ -87,38 +87,33 @@ def spur_table(folder, parameters, vdd, temp):
         return list(pool.map(one, spur_runs()))
 
 
+def balanced_lo_spur(folder, parameters, vdd, temp):
+    """The m = 1, n = 1 response with the LO at G2 made the exact opposite of that at G1."""
+    balanced = dict(parameters, lo2_amp=parameters["lo1_amp"], lo2_deg=180.0)
+    levels = []
+    for frequency, tag in ((F_RF, "balanced_wanted"), (F_LO + F_IF, "balanced_spur")):
+        time, v_if = bench.run_model(folder, balanced, [(SPUR_AMPLITUDE, frequency)], vdd, temp, 2e-6, tag)
+        level = tone(time, v_if, F_IF)
+        bench.settled_model(time, v_if, level, 2e-6, 1e6)
+        levels.append(level)
+    return 20 * math.log10(levels[1] / levels[0])
+
+
 # PLOTS
-def plot_lo(path, gains, parameters, transistor_gain):
+def new_plot():
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
-    axes.plot(LO_SWEEP, gains, "o-", label="model, tt")
-    operating = parameters["lo1_amp"] + parameters["lo2_amp"]
-    axes.plot([operating], [transistor_gain], "s", color="C3", label="transistors at the driver's LO, tt")
-    axes.set_xlabel("LO at the gates, V peak (G1 less G2)")
-    axes.set_ylabel("HI conversion gain, dB")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    return plt.subplots(figsize=(5.2, 3.4), dpi=110)
 
 
-def plot_compression(path, gains, small_gain, p1db):
-    import matplotlib
-
-    matplotlib.use("Agg")
+def save_plot(figure, axes, path, xlabel, ylabel):
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
-    axes.semilogx(np.array(COMPRESSION_SWEEP) * 1e3, gains, "o-", label="model, tt")
-    axes.axhline(small_gain - 1, color="C3", linestyle="--", linewidth=1, label="1 dB under small-signal")
-    axes.axvline(p1db * 1e3, color="C2", linestyle=":", linewidth=1, label=f"P1dB {p1db * 1e3:.0f} mV")
-    axes.set_xlabel("RF amplitude, mV peak open-circuit")
-    axes.set_ylabel("HI conversion gain, dB")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -126,38 +121,52 @@ def plot_compression(path, gains, small_gain, p1db):
     plt.close(figure)
 
 
+def plot_lo(path, gains, parameters, transistor_gain):
+    figure, axes = new_plot()
+    axes.plot(LO_SWEEP, gains, "o-", label="model, tt")
+    operating = parameters["lo1_amp"] + parameters["lo2_amp"]
+    axes.plot([operating], [transistor_gain], "s", color="C3", label="transistors at the driver's LO, tt")
+    save_plot(figure, axes, path, "LO at the gates, V peak (G1 less G2)", "HI conversion gain, dB")
+
+
+def plot_compression(path, gains, small_gain, p1db):
+    figure, axes = new_plot()
+    axes.semilogx(np.array(COMPRESSION_SWEEP) * 1e3, gains, "o-", label="model, tt")
+    axes.axhline(small_gain - 1, color="C3", linestyle="--", linewidth=1, label="1 dB under small-signal")
+    axes.axvline(p1db * 1e3, color="C2", linestyle=":", linewidth=1, label=f"P1dB {p1db * 1e3:.0f} mV")
+    save_plot(figure, axes, path, "RF amplitude, mV peak open-circuit", "HI conversion gain, dB")
+
+
 def plot_two_tone(path, results, iip3):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     amplitude = np.array([result["amplitude"] for result in results])
     wanted = np.array([result["wanted"] for result in results])
     third = np.array([result["third"] for result in results])
     line = np.logspace(math.log10(amplitude[0]), math.log10(iip3 * 1.5), 50)
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    figure, axes = new_plot()
     axes.loglog(amplitude * 1e3, wanted, "o", label="wanted, 2.0 and 2.2 MHz")
     axes.loglog(amplitude * 1e3, third, "s", label="third order, 1.8 and 2.4 MHz")
     axes.loglog(line * 1e3, wanted[0] * line / amplitude[0], "C0--", linewidth=1)
     axes.loglog(line * 1e3, third[0] * (line / amplitude[0]) ** 3, "C1--", linewidth=1)
     axes.axvline(iip3 * 1e3, color="C2", linestyle=":", linewidth=1, label=f"IIP3 {iip3 * 1e3:.0f} mV")
-    axes.set_xlabel("each RF tone, mV peak open-circuit")
-    axes.set_ylabel("IF amplitude, V")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save_plot(figure, axes, path, "each RF tone, mV peak open-circuit", "IF amplitude, V")
 
 
 # RECORD
+def section(title, text, image, columns, rows):
+    """A record section: its text, its plot and its table."""
+    lines = ["", f"## {title}", "", text, ""]
+    if image:
+        lines += [f"![{title.lower()}]({image})", ""]
+    lines += ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
 def commit():
     result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
 
 
-def write_record(path, run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs):
+def write_record(path, run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs, balanced):
     wanted = next(spur for spur in spurs if spur["m"] == 2 and spur["n"] == 1 and abs(spur["frequency"] - F_RF) < 1)
     lines = [
         "# Model sweeps at tt",
@@ -192,64 +201,60 @@ def write_record(path, run_folder, record, parameters, lo_gains, compression, p1
         "",
         f"The model's small-signal HI gain is {small_gain:.2f} dB, and the transistor mixer at the same corner gives "
         f"{record['transistor_gain_db']:.2f} dB (extracted core, whole mixer from the model bench's warm start).",
-        "",
-        "## Gain against LO amplitude",
-        "",
+    ]
+    lines += section(
+        "Gain against LO amplitude",
         "The LO at both gates is scaled together, with the common-mode 866 MHz held at the level that the driver gives. "
-        f"The driver puts {(parameters['lo1_amp'] + parameters['lo2_amp']) * 1e3:.0f} mV peak (G1 less G2) on the gates at tt.",
-        "",
-        "![gain against LO](model_gain_vs_lo.png)",
-        "",
-        "| LO, V peak (G1 less G2) | HI gain, dB |",
-        "|---|---|",
-    ]
-    lines += [f"| {differential:.2f} | {gain:.2f} |" for differential, gain in zip(LO_SWEEP, lo_gains)]
-    lines += [
-        "",
-        "## Compression",
-        "",
+        f"The driver puts {(parameters['lo1_amp'] + parameters['lo2_amp']) * 1e3:.0f} mV peak (G1 less G2) on the gates at tt, "
+        f"where the model reads {small_gain - record['transistor_gain_db']:.2f} dB above the transistors. At a lower LO it reads "
+        "further above them (note \"Verilog-A model notes\").",
+        "model_gain_vs_lo.png",
+        ["LO, V peak (G1 less G2)", "HI gain, dB"],
+        [[f"{differential:.2f}", f"{gain:.2f}"] for differential, gain in zip(LO_SWEEP, lo_gains)],
+    )
+    lines += section(
+        "Compression",
         f"The 1 dB compression point is {p1db * 1e3:.1f} mV peak open-circuit RF (the model bench's search).",
-        "",
-        "![compression](model_compression.png)",
-        "",
-        "| RF, mV peak | HI gain, dB |",
-        "|---|---|",
-    ]
-    lines += [f"| {amplitude * 1e3:.0f} | {gain:.2f} |" for amplitude, gain in zip(COMPRESSION_SWEEP, compression)]
-    lines += [
-        "",
-        "## Two tones",
-        "",
-        f"RF tones at 868.0 and 868.2 MHz of equal amplitude give the IF at 2.0 and 2.2 MHz and third-order products "
-        f"at 1.8 and 2.4 MHz. The input third-order intercept, extrapolated from the lowest level, is {iip3 * 1e3:.0f} mV "
-        "peak open-circuit for each tone.",
-        "",
-        "![two tones](model_two_tone.png)",
-        "",
-        "| Each tone, mV peak | Wanted, mV | Third order, uV | Wanted less third order, dB | IIP3, mV |",
-        "|---|---|---|---|---|",
-    ]
+        "model_compression.png",
+        ["RF, mV peak", "HI gain, dB"],
+        [[f"{amplitude * 1e3:.0f}", f"{gain:.2f}"] for amplitude, gain in zip(COMPRESSION_SWEEP, compression)],
+    )
+    two_tone_rows = []
     for result in two_tone_results:
         ratio = result["wanted"] / result["third"]
-        lines.append(
-            f"| {result['amplitude'] * 1e3:.0f} | {result['wanted'] * 1e3:.3f} | {result['third'] * 1e6:.2f} | "
-            f"{20 * math.log10(ratio):.1f} | {result['amplitude'] * math.sqrt(ratio) * 1e3:.0f} |"
+        two_tone_rows.append(
+            [
+                f"{result['amplitude'] * 1e3:.0f}",
+                f"{result['wanted'] * 1e3:.3f}",
+                f"{result['third'] * 1e6:.2f}",
+                f"{20 * math.log10(ratio):.1f}",
+                f"{result['amplitude'] * math.sqrt(ratio) * 1e3:.0f}",
+            ]
         )
-    lines += [
-        "",
-        "## Spurious responses",
-        "",
+    lines += section(
+        "Two tones",
+        "RF tones at 868.0 and 868.2 MHz of equal amplitude give the IF at 2.0 and 2.2 MHz and third-order products "
+        f"at 1.8 and 2.4 MHz. The input third-order intercept, extrapolated from the lowest level, is {iip3 * 1e3:.0f} mV "
+        "peak open-circuit for each tone.",
+        "model_two_tone.png",
+        ["Each tone, mV peak", "Wanted, mV", "Third order, uV", "Wanted less third order, dB", "IIP3, mV"],
+        two_tone_rows,
+    )
+    lines += section(
+        "Spurious responses",
         f"An RF tone of {SPUR_AMPLITUDE * 1e3:.0f} mV peak open-circuit at each frequency that reaches the 2 MHz IF through "
         "m LO - n RF, against the wanted response (m = 2, n = 1, 868 MHz) at the same amplitude. The model takes k_RF as flat, "
-        "so the levels leave out the RF input network's response away from 868 MHz. With no pair mismatch at this corner, "
-        "the odd-m responses rest on the common-mode 866 MHz alone and sit near the simulation's floor.",
-        "",
-        "| m | n | RF, MHz | Level, dBc |",
-        "|---|---|---|---|",
-    ]
-    for spur in spurs:
-        level = 20 * math.log10(spur["level"] / wanted["level"]) if spur["level"] > 0 else float("-inf")
-        lines.append(f"| {spur['m']} | {spur['n']} | {spur['frequency'] / 1e6:.3f} | {level:.1f} |")
+        "so the levels leave out the RF input network's response away from 868 MHz. The pair has no threshold mismatch at this "
+        "corner, and the odd-m responses come from the small difference between the LO at the two gates of the drawn core "
+        f"({parameters['lo1_amp'] * 1e3:.1f} and {parameters['lo2_amp'] * 1e3:.1f} mV, {abs(parameters['lo2_deg']):.2f} degrees apart). "
+        f"With the LO at G2 made the exact opposite of that at G1, the m = 1, n = 1 response is {balanced:.1f} dBc.",
+        None,
+        ["m", "n", "RF, MHz", "Level, dBc"],
+        [
+            [str(spur["m"]), str(spur["n"]), f"{spur['frequency'] / 1e6:.3f}", f"{20 * math.log10(spur['level'] / wanted['level']):.1f}"]
+            for spur in spurs
+        ],
+    )
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -271,11 +276,12 @@ def main():
     lowest = two_tone_results[0]
     iip3 = lowest["amplitude"] * math.sqrt(lowest["wanted"] / lowest["third"])
     spurs = spur_table(work, parameters, vdd, temp)
+    balanced = balanced_lo_spur(work, parameters, vdd, temp)
 
     plot_lo(doc / "model_gain_vs_lo.png", lo_gains, parameters, record["transistor_gain_db"])
     plot_compression(doc / "model_compression.png", compression, small_gain, p1db)
     plot_two_tone(doc / "model_two_tone.png", two_tone_results, iip3)
-    write_record(doc / "model_sweeps.md", run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs)
+    write_record(doc / "model_sweeps.md", run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs, balanced)
     print(f"model sweeps written to {doc / 'model_sweeps.md'}")
 
 

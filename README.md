@@ -28,7 +28,9 @@ menhalflo-mixer is a sub-harmonic downconversion mixer IP for an 868 MHz low-pow
 
 The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias, with its loop crossover at 57 to 118 kHz over the CI corners and crossings, well below the IF. An RC section at the servo's output keeps the loop's residue out of the IF band, MODE doubles the servo's transconductance in the LO range, where the core gain is halved, and a slew assist that is off near balance pulls VB down after the LO starts. IF settles within 20 mV of mid-supply 3.7 to 11.6 us after the LO starts over the CI corners (recovery bench, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit.
 
-mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl on the kit's device generators and simulated from its extraction. ptat_ref and dc_servo are still schematic blocks.
+mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl on the kit's device generators and simulated from its extraction. ptat_ref and dc_servo are still schematic blocks. model/shm_pair.va is the Verilog-A model of the pair and its load, with parameters from block runs of the drawn core at each corner. The datasheet (doc/datasheet.md) gives the characteristics, modes, recovery times and plots.
+
+The IP has no clocked logic (MODE is a static pin), so there is no RTL, no logic bench and no OpenROAD flow.
 
 ## Results
 
@@ -66,7 +68,7 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It builds a Python environment in build/venv (numpy, scipy and pytest from PyPI), draws mixer_core with Magic, extracts it through `signoff extract`, runs the measurement tests, and runs `signoff run` on every configuration in signoff/. signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
+It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytest from PyPI), draws mixer_core with Magic, extracts it through `signoff extract`, runs the measurement tests, and runs `signoff run` on every configuration in signoff/. signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
 
 | Command | What it runs |
 |---|---|
@@ -79,24 +81,26 @@ It builds a Python environment in build/venv (numpy, scipy and pytest from PyPI)
 | `make recovery` | LO start, both MODE changes and power-up at the CI corners in both ranges, outside CI |
 | `make layout` | draws mixer_core, runs its DRC, LVS and row (signoff/mixer_core.toml), then the mixer at tt on the extracted core |
 | `make layout-png` | renders doc/mixer_core_layout.png |
-| `make model`, `make sweep` | not built yet |
+| `make model` | compiles model/shm_pair.va with OpenVAF and runs the model bench at typical: block runs, model and transistor mixer |
+| `make sweep` | on the model at typical: gain against LO amplitude, compression, two tones, spurious responses, recorded in doc/model_sweeps.md with PNG plots |
 
 ## Sign-off
 
 The project needs `signoff`, its sign-off tool (`signoff help`). It runs the project's benches at the corners of the locked limits, copied unchanged into signoff/mixer.limits.toml and signoff/mixer_core.limits.toml, and holds each figure to its limit. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-There are two configurations. signoff/mixer.toml (kind models) runs the whole mixer with the extracted core. signoff/mixer_core.toml (kind analog) holds the drawn core to zero DRC errors, an LVS match, its own row on the extracted block, and its planted layout fault.
+There are two configurations. signoff/mixer.toml (kind models) runs the whole mixer with the extracted core, and the model bench at every corner, and holds two planted circuit faults (tests/faults/lo_reference_long.patch, caught by the model bench's row model_function_typ, and tests/faults/servo_cc_short.patch, caught by the servo phase margin). signoff/mixer_core.toml (kind analog) holds the drawn core to zero DRC errors, an LVS match, its own row on the extracted block, and its planted layout fault.
 
-The tools used are ngspice, Magic, netgen and KLayout through signoff, and Python 3 with numpy, scipy and pytest. Every package named in the specification is served, so none was replaced.
+The tools used are ngspice, OpenVAF, Magic, netgen and KLayout through signoff, and Python 3 with numpy, scipy, matplotlib and pytest. Every package named in the specification is served, so none was replaced.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (ptat_ref, lo_driver, shm_core, if_load, dc_servo), the drawn level mixer_core and the top level menhalflo_mixer with the estimated wire loads outside the core |
-| benches/ | ngspice decks: mixer, if_response, servo_loop, startup, the block benches, core_lo, recovery and powerup |
+| benches/ | ngspice decks: mixer, if_response, servo_loop, startup, the block benches, core_lo, recovery and powerup; benches/model/ holds the decks that the model bench writes out |
+| model/ | the Verilog-A model shm_pair.va |
 | layout/ | the Magic script of mixer_core, its LVS netlist, the finger merge of the extracted netlist and the PNG renderer |
-| measure/ | the IF spectrum measurement and the mixer benches' post script |
+| measure/ | the IF spectrum measurement, the mixer benches' post script, the model bench and sweeps, and the datasheet plots |
 | tests/ | pytest tests of the measurement and the finger merge, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copies, the pending list, and the crossing configuration (outside CI) |
-| doc/ | design review table, block notes, corner and recovery records, design failure notes, the layout picture |
+| doc/ | datasheet, design review table, block and model notes, model sweeps, corner and recovery records, design failure notes, PNG plots |

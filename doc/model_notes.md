@@ -1,0 +1,60 @@
+# Verilog-A model notes
+
+The model (model/shm_pair.va) is the sub-harmonic pair as two exponential devices that share one held total current, with the IF load on their summed drains. Each device carries
+
+I_k = (I_tot / 2) exp((v_k -/+ dVt / 2 + v_hold) / (n V_T)),
+
+and a slow hold moves v_hold until the mean of I_1 + I_2 is I_tot, which is what the DC servo does in the circuit. In steady state I_k = I_tot exp(v_k / n V_T) / < sum of exp(v_j / n V_T) >, and an LO of x n V_T per gate in antiphase with the RF in phase on both gates gives g_mix = (I_tot / n V_T) I2(x) / I0(x). The IF node carries I_tot in from the load and I_1 + I_2 out, and returns to mid-supply through R_IF and C_IF. OpenVAF compiles it, and it uses only continuous-time constructs (exp, ddt, $vt).
+
+| Terminal | What it is |
+|---|---|
+| g1, g2 | swing of each gate about the held bias (LO, common-mode 866 MHz and RF), referred to ground |
+| hold | the hold's bias; start it with `.ic` at the bias that the drive needs, or leave it to settle |
+| ifo | IF output |
+| mid | mid-supply reference of the IF |
+
+| Parameter | Meaning |
+|---|---|
+| n | large-signal slope with the LO running, I_tot / (V_T dI_mean / dV_B) at I_tot |
+| itot | total current that the servo holds |
+| dvt | threshold of device 2 less that of device 1 |
+| rif, cif | IF load with the LO running, as R parallel to C at 2 MHz, referred to the IF pin |
+| fhold | crossover of the hold, 1 kHz by default |
+
+The LO amplitude per gate, the common-mode 866 MHz (amplitude and phase against twice the LO) and k_RF are not model parameters. They set the gate drive in the bench deck (benches/model/shm_model.sp), as a receiver designer would set them from the datasheet.
+
+## Model bench
+
+The model bench is one command bench, measure/model_bench.py, with the cells ptat_ref, dc_servo and mixer_core (extracted core). At each corner it writes three decks from benches/model/ into its run folder and runs them with the header and netlist that signoff gives:
+
+- blocks.sp holds VB and IFI with sources (IFI at mid-supply) on the drawn core with its driver, load, servo input and bias. The load current with the core off is I_tot. Two biases 60 mV apart put VB near I_tot with the LO running, and two more 5 mV either side of it give n as the local log slope. A 1 us window at I_tot with 1 mV RF gives the LO and its phase at each gate, the common-mode 866 MHz and k_RF. A 10 mV probe at 2 MHz on IFI with the RF off gives the admittance at IFI and the transfer to the IF pin, and so R_IF and C_IF.
+- pair_offset.sp drives each gate alone with the LO off and gives dVt from the two currents and the local slope.
+- mixer_warm.sp is the whole transistor mixer in the HI range with VB, the compensation node, IFI and the driver outputs started at the values of the block run. The servo settles within 6 us instead of the mixer bench's 18 us, and the 2 us window after it goes through the mixer bench's post-processing, drift check included.
+
+It then compiles the model with OpenVAF, runs it at 1 mV RF and searches the 1 dB compression point, and prints model.gain_db, model.gain_error_db (model less transistors), model.p1db_mv and every parameter, each with its source. The model runs take a 5 ps step: at 25 ps the gain read 0.18 dB low against 2.5 ps, at 5 ps 0.006 dB.
+
+## Agreement
+
+Model bench at the five CI corners, extracted core (ptat_ref and dc_servo schematic), `signoff sim signoff/mixer.toml model` on commit aab425a:
+
+| Corner | n | I_tot, uA | LO per gate, mV | cm 866 MHz, mV | R_IF, kohm | C_IF, fF | model, dB | transistors, dB | error, dB | P1dB (model), mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.52 | 79.7 | 163.5 | 9.9 | 42.9 | 576 | 19.35 | 19.16 | +0.20 | 145 |
+| ss_cold | 2.49 | 56.5 | 116.7 | 10.8 | 47.9 | 555 | 19.96 | 19.87 | +0.09 | 107 |
+| ff_hot | 2.87 | 108.3 | 218.3 | 9.9 | 36.0 | 623 | 16.88 | 16.08 | +0.80 | 208 |
+| slown_fastp_hot | 2.50 | 106.4 | 193.2 | 9.5 | 35.9 | 607 | 18.79 | 18.51 | +0.28 | 173 |
+| ff_hot_high_rc | 2.62 | 81.0 | 158.0 | 8.9 | 48.4 | 630 | 16.89 | 16.64 | +0.25 | 169 |
+
+The transistor gains agree with the mixer bench's in the CI run of fdf16a2 within 0.02 dB. The model reads high at every corner and meets model_agreement (1 dB), and the 0.5 dB aim is missed at ff_hot. Two effects add. The exponential law overstates the pair's second harmonic once the LO crest reaches moderate inversion, which is worst at ff_hot with 218 mV per gate. The block run also holds IFI with an ideal source, and at tt the same core with IFI free (VB held) gives 0.18 dB less than the held-IFI figures predict, because the 433 and 866 MHz ripple on IFI is no longer shorted. The model is less exact at a low LO. In a copy with the driver's reference mirror at half its width (84 mV per gate at tt) it read 1.6 dB high.
+
+## Attempts that were dropped
+
+- n as the slope between two biases 60 mV apart (the shm_core bench's method) gave errors of -0.50 (tt), +0.69 (ss_cold), -1.44 (ff_hot), -1.07 (slown_fastp_hot) and +0.28 dB (ff_hot_high_rc). The slope over 65 to 156 uA is not the slope at I_tot, and the definition asks for the latter.
+- Adding the driver's third harmonic at the gates (10 to 16 mV, about -100 degrees) as a further drive moved the model 0.08 to 0.38 dB further from the transistors at every corner but ff_hot, so the drive keeps the fundamental and the common-mode tone.
+- A hold that crossed over at 100 kHz took part in the IF. It added 0.14 dB at 2 MHz against the closed form of the equations, while the real servo's loop gain at 2 MHz is about -48 dB (servo_loop deck with the loop gain read at 2 MHz, tt, HI). The hold now crosses over at 1 kHz and each run starts it at the bias that its drive needs.
+
+## Limits of the model
+
+- The RF path is a flat k_RF. The RF input network's response away from 868 MHz is left out.
+- The load is one pole fitted at 2 MHz, so products far above the IF are the model's, not the circuit's.
+- The gates carry the LO fundamental and the common-mode 866 MHz only. The servo's offset and the LO start are not modelled.
