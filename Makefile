@@ -15,7 +15,7 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-.PHONY: help mode typ corners mc blocks crossings recovery draw extract layout layout-png test pytest signoff venv model sweep clean
+.PHONY: help mode typ corners mc blocks crossings recovery draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
 
 help:
 	@echo "make typ MODE=HI|LO   whole mixer at typical (about 3 minutes of CPU)"
@@ -81,6 +81,10 @@ extract: $(EXTRACTED)
 layout: extract
 	$(SIGNOFF) run signoff/mixer_core.toml
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=1 --samples 0 --out build/sim/layout_tt
+
+# after a whole signoff run of signoff/mixer.toml
+datasheet-png:
+	python3 measure/datasheet_plots.py build/signoff/mixer/spec doc
 
 layout-png: draw
 	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png

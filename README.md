@@ -34,7 +34,7 @@ The IP has no clocked logic (MODE is a static pin), so there is no RTL, no logic
 
 ## Results
 
-The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `.ci/run` on a fresh clone of commit fdf16a2 (`signoff run` on both configurations, 19.5 minutes on 8 cores, 122 minutes of CPU). Later commits changed only documents and comments. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks. signoff's own table labels these figures "met on the schematic"; ptat_ref and dc_servo are the blocks that are not drawn. The datasheet is not written yet.
+The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `signoff run signoff/mixer.toml --release` and `signoff run signoff/mixer_core.toml --release` on commit aab425a, both SIGNOFF PASS. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks; signoff's own table labels them "met on the schematic" because those two blocks are not drawn. The whole-mixer figures equal those of the CI run of commit fdf16a2, as no circuit has changed since. The datasheet (doc/datasheet.md) gives minimum, typical and maximum figures with their runs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -51,14 +51,15 @@ The table gives the worst figure of each row over the CI corners (tt, ss_cold, f
 | PTAT reference settling, 1 us ramp | at most 10 us | 1.01 us | ss_cold | schematic ptat_ref, extracted core as load |
 | PTAT reference settling, 1 ms ramp | at most 1010 us | 846 us | ss_cold | schematic ptat_ref, extracted core as load |
 | PTAT reference current | at least 1 uA | 3.70 uA | ss_cold | schematic ptat_ref, extracted core as load |
+| Model less transistors, HI gain | within 1 dB | +0.80 dB | ff_hot (+0.09 to +0.28 elsewhere) | model, parameters from the extracted core |
+| Model HI gain at typical (project row) | at least 12 dB | 19.35 dB | tt | model |
 | LO amplitude at the weaker gate, drawn core (project row, signoff/mixer_core.toml) | at least 100 mV | 124.1 mV | ss_cold | extracted core |
-| Model against transistors, HI gain | within 1 dB | not built |  | listed in signoff/pending |
-| RF amplitude at 1 dB compression (stretch, model) | at least 10 mV | not built |  |  |
+| RF amplitude at 1 dB compression (stretch) | at least 10 mV | 106.7 mV | ss_cold | model |
 | LO feedthrough (stretch) | at least 40 dB | 34.51 dB, missed | tt, 4 of 20 samples under 40 dB | extracted core |
 
-The tightest row is the IF gain spread at ff_hot_high_rc in the HI range, 0.022 dB inside its limit. The LO feedthrough stretch row (40 dB) is missed by 4 of the 20 mismatch samples.
+The tightest binding row is the IF gain spread at ff_hot_high_rc in the HI range, 0.022 dB inside its limit, and the model's agreement at ff_hot is 0.20 dB inside its limit (the 0.5 dB aim is missed there). The LO feedthrough stretch row (40 dB) is missed by 4 of the 20 mismatch samples. Both planted circuit faults and the layout fault are caught.
 
-Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run, and the layout and its extraction in the note "mixer_core layout". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
+Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run, the layout and its extraction in the note "mixer_core layout", and the model's records in the note "Model sweeps at tt". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
 
 ## Commands
 
@@ -81,6 +82,7 @@ It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytes
 | `make recovery` | LO start, both MODE changes and power-up at the CI corners in both ranges, outside CI |
 | `make layout` | draws mixer_core, runs its DRC, LVS and row (signoff/mixer_core.toml), then the mixer at tt on the extracted core |
 | `make layout-png` | renders doc/mixer_core_layout.png |
+| `make datasheet-png` | draws the datasheet's IF spectrum and IF response from the last `signoff run` of signoff/mixer.toml |
 | `make model` | compiles model/shm_pair.va with OpenVAF and runs the model bench at typical: block runs, model and transistor mixer |
 | `make sweep` | on the model at typical: gain against LO amplitude, compression, two tones, spurious responses, recorded in doc/model_sweeps.md with PNG plots |
 

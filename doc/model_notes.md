@@ -35,7 +35,7 @@ It then compiles the model with OpenVAF, runs it at 1 mV RF and searches the 1 d
 
 ## Agreement
 
-Model bench at the five CI corners, extracted core (ptat_ref and dc_servo schematic), `signoff sim signoff/mixer.toml model` on commit aab425a:
+Model bench at the five CI corners, extracted core (ptat_ref and dc_servo schematic), in `signoff run signoff/mixer.toml --release` on commit aab425a:
 
 | Corner | n | I_tot, uA | LO per gate, mV | cm 866 MHz, mV | R_IF, kohm | C_IF, fF | model, dB | transistors, dB | error, dB | P1dB (model), mV |
 |---|---|---|---|---|---|---|---|---|---|---|
