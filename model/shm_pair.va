@@ -1,8 +1,6 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Gate voltages g1 and g2 are the swings about the held bias (LO, RF and the common-mode tone).
-// The IF node ifo returns to mid through R_IF and C_IF. The hold node carries the servo's bias.
 module shm_pair(g1, g2, hold, ifo, mid);
     inout g1, g2, hold, ifo, mid;
     electrical g1, g2, hold, ifo, mid;
