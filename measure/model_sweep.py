@@ -9,12 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench as bench  # noqa: E402
-from spectrum import F_IF, F_LO, F_RF, RF_AMPLITUDE, tone  # noqa: E402
+from spectrum import F_IF, F_LO, F_RF, RF_AMPLITUDE, WaveformError, tone  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORKERS = 4
 
-# RECORDS
+# SWEEPS
 LO_SWEEP = np.round(np.arange(0.10, 0.801, 0.05), 3)  # V peak, G1 less G2
 COMPRESSION_SWEEP = [1e-3, 3e-3, 10e-3, 20e-3, 40e-3, 60e-3, 80e-3, 100e-3, 130e-3, 160e-3, 200e-3, 250e-3, 300e-3]
 TWO_TONE_SECOND = F_RF + 0.2e6
@@ -23,6 +23,19 @@ TWO_TONE_WINDOW = 10e-6  # halves of 5 us hold whole periods of the 0.2 MHz spac
 TWO_TONE_GRID = 0.2e6
 SPUR_AMPLITUDE = 10e-3
 SPUR_ORDERS = [(m, n) for n in (1, 2, 3) for m in range(1, 7)]
+
+
+def attempt(function, argument):
+    """One point of a record. A point that fails is kept, with its reason, and the others go on."""
+    try:
+        return function(argument), None
+    except (bench.BenchError, WaveformError, ValueError) as error:
+        return None, str(error)
+
+
+def each(function, arguments):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda argument: attempt(function, argument), arguments))
 
 
 def lo_scaled(parameters, differential):
@@ -35,16 +48,14 @@ def lo_sweep(folder, parameters, vdd, temp):
     def one(differential):
         return bench.model_gain_db(folder, lo_scaled(parameters, differential), RF_AMPLITUDE, vdd, temp, f"lo_{differential * 1e3:.0f}mv")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, LO_SWEEP))
+    return each(one, LO_SWEEP)
 
 
 def compression_sweep(folder, parameters, vdd, temp):
     def one(amplitude):
         return bench.model_gain_db(folder, parameters, amplitude, vdd, temp, f"compression_{amplitude * 1e3:.0f}mv")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, COMPRESSION_SWEEP))
+    return each(one, COMPRESSION_SWEEP)
 
 
 def two_tone(folder, parameters, vdd, temp):
@@ -58,8 +69,7 @@ def two_tone(folder, parameters, vdd, temp):
         bench.settled_model(time, v_if, max(wanted), TWO_TONE_WINDOW, TWO_TONE_GRID)
         return {"amplitude": amplitude, "wanted": float(np.mean(wanted)), "third": float(np.mean(third))}
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, TWO_TONE_AMPLITUDES))
+    return each(one, TWO_TONE_AMPLITUDES)
 
 
 def spur_runs():
@@ -83,20 +93,20 @@ def spur_table(folder, parameters, vdd, temp):
         bench.settled_model(time, v_if, level, window, grid)
         return dict(run, level=level)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, spur_runs()))
+    return each(one, spur_runs())
 
 
 def balanced_lo_spur(folder, parameters, vdd, temp):
     """The m = 1, n = 1 response with the LO at G2 made the exact opposite of that at G1."""
     balanced = dict(parameters, lo2_amp=parameters["lo1_amp"], lo2_deg=180.0)
-    levels = []
-    for frequency, tag in ((F_RF, "balanced_wanted"), (F_LO + F_IF, "balanced_spur")):
-        time, v_if = bench.run_model(folder, balanced, [(SPUR_AMPLITUDE, frequency)], vdd, temp, 2e-6, tag)
+
+    def one(frequency):
+        time, v_if = bench.run_model(folder, balanced, [(SPUR_AMPLITUDE, frequency)], vdd, temp, 2e-6, f"balanced_{frequency / 1e6:.0f}")
         level = tone(time, v_if, F_IF)
         bench.settled_model(time, v_if, level, 2e-6, 1e6)
-        levels.append(level)
-    return 20 * math.log10(levels[1] / levels[0])
+        return level
+
+    return attempt(lambda pair: 20 * math.log10(one(pair[1]) / one(pair[0])), (F_RF, F_LO + F_IF))
 
 
 # PLOTS
@@ -121,9 +131,15 @@ def save_plot(figure, axes, path, xlabel, ylabel):
     plt.close(figure)
 
 
+def kept(arguments, results):
+    """The points that ran, as two lists."""
+    pairs = [(argument, value) for argument, (value, _) in zip(arguments, results) if value is not None]
+    return [argument for argument, _ in pairs], [value for _, value in pairs]
+
+
 def plot_lo(path, gains, parameters, transistor_gain):
     figure, axes = new_plot()
-    axes.plot(LO_SWEEP, gains, "o-", label="model, tt")
+    axes.plot(*kept(LO_SWEEP, gains), "o-", label="model, tt")
     operating = parameters["lo1_amp"] + parameters["lo2_amp"]
     axes.plot([operating], [transistor_gain], "s", color="C3", label="transistors at the driver's LO, tt")
     save_plot(figure, axes, path, "LO at the gates, V peak (G1 less G2)", "HI conversion gain, dB")
@@ -131,23 +147,26 @@ def plot_lo(path, gains, parameters, transistor_gain):
 
 def plot_compression(path, gains, small_gain, p1db):
     figure, axes = new_plot()
-    axes.semilogx(np.array(COMPRESSION_SWEEP) * 1e3, gains, "o-", label="model, tt")
+    amplitudes, values = kept(COMPRESSION_SWEEP, gains)
+    axes.semilogx(np.array(amplitudes) * 1e3, values, "o-", label="model, tt")
     axes.axhline(small_gain - 1, color="C3", linestyle="--", linewidth=1, label="1 dB under small-signal")
     axes.axvline(p1db * 1e3, color="C2", linestyle=":", linewidth=1, label=f"P1dB {p1db * 1e3:.0f} mV")
     save_plot(figure, axes, path, "RF amplitude, mV peak open-circuit", "HI conversion gain, dB")
 
 
 def plot_two_tone(path, results, iip3):
+    _, results = kept(TWO_TONE_AMPLITUDES, results)
     amplitude = np.array([result["amplitude"] for result in results])
     wanted = np.array([result["wanted"] for result in results])
     third = np.array([result["third"] for result in results])
-    line = np.logspace(math.log10(amplitude[0]), math.log10(iip3 * 1.5), 50)
     figure, axes = new_plot()
     axes.loglog(amplitude * 1e3, wanted, "o", label="wanted, 2.0 and 2.2 MHz")
     axes.loglog(amplitude * 1e3, third, "s", label="third order, 1.8 and 2.4 MHz")
-    axes.loglog(line * 1e3, wanted[0] * line / amplitude[0], "C0--", linewidth=1)
-    axes.loglog(line * 1e3, third[0] * (line / amplitude[0]) ** 3, "C1--", linewidth=1)
-    axes.axvline(iip3 * 1e3, color="C2", linestyle=":", linewidth=1, label=f"IIP3 {iip3 * 1e3:.0f} mV")
+    if iip3 is not None:
+        line = np.logspace(math.log10(amplitude[0]), math.log10(iip3 * 1.5), 50)
+        axes.loglog(line * 1e3, wanted[0] * line / amplitude[0], "C0--", linewidth=1)
+        axes.loglog(line * 1e3, third[0] * (line / amplitude[0]) ** 3, "C1--", linewidth=1)
+        axes.axvline(iip3 * 1e3, color="C2", linestyle=":", linewidth=1, label=f"IIP3 {iip3 * 1e3:.0f} mV")
     save_plot(figure, axes, path, "each RF tone, mV peak open-circuit", "IF amplitude, V")
 
 
@@ -161,13 +180,25 @@ def section(title, text, image, columns, rows):
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def cell(result, form):
+    value, reason = result
+    return form.format(value) if value is not None else f"failed: {reason}"
+
+
+def spur_level(spur, wanted):
+    level, reason = spur
+    if level is None or wanted is None:
+        return f"failed: {reason or 'the wanted response failed'}"
+    return f"{20 * math.log10(level['level'] / wanted['level']):.1f}"
+
+
 def commit():
     result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
 
 
 def write_record(path, run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs, balanced):
-    wanted = next(spur for spur in spurs if spur["m"] == 2 and spur["n"] == 1 and abs(spur["frequency"] - F_RF) < 1)
+    wanted = next(spur for run, (spur, _) in zip(spur_runs(), spurs) if run["m"] == 2 and run["n"] == 1 and abs(run["frequency"] - F_RF) < 1)
     lines = [
         "# Model sweeps at tt",
         "",
@@ -210,17 +241,20 @@ def write_record(path, run_folder, record, parameters, lo_gains, compression, p1
         "further above them (note \"Verilog-A model notes\").",
         "model_gain_vs_lo.png",
         ["LO, V peak (G1 less G2)", "HI gain, dB"],
-        [[f"{differential:.2f}", f"{gain:.2f}"] for differential, gain in zip(LO_SWEEP, lo_gains)],
+        [[f"{differential:.2f}", cell(gain, "{:.2f}")] for differential, gain in zip(LO_SWEEP, lo_gains)],
     )
     lines += section(
         "Compression",
         f"The 1 dB compression point is {p1db * 1e3:.1f} mV peak open-circuit RF (the model bench's search).",
         "model_compression.png",
         ["RF, mV peak", "HI gain, dB"],
-        [[f"{amplitude * 1e3:.0f}", f"{gain:.2f}"] for amplitude, gain in zip(COMPRESSION_SWEEP, compression)],
+        [[f"{amplitude * 1e3:.0f}", cell(gain, "{:.2f}")] for amplitude, gain in zip(COMPRESSION_SWEEP, compression)],
     )
     two_tone_rows = []
-    for result in two_tone_results:
+    for amplitude, (result, reason) in zip(TWO_TONE_AMPLITUDES, two_tone_results):
+        if result is None:
+            two_tone_rows.append([f"{amplitude * 1e3:.0f}", f"failed: {reason}", "", "", ""])
+            continue
         ratio = result["wanted"] / result["third"]
         two_tone_rows.append(
             [
@@ -234,8 +268,12 @@ def write_record(path, run_folder, record, parameters, lo_gains, compression, p1
     lines += section(
         "Two tones",
         "RF tones at 868.0 and 868.2 MHz of equal amplitude give the IF at 2.0 and 2.2 MHz and third-order products "
-        f"at 1.8 and 2.4 MHz. The input third-order intercept, extrapolated from the lowest level, is {iip3 * 1e3:.0f} mV "
-        "peak open-circuit for each tone.",
+        "at 1.8 and 2.4 MHz. "
+        + (
+            f"The input third-order intercept, extrapolated from the lowest level, is {iip3 * 1e3:.0f} mV peak open-circuit for each tone."
+            if iip3 is not None
+            else "No level ran, so no intercept is given."
+        ),
         "model_two_tone.png",
         ["Each tone, mV peak", "Wanted, mV", "Third order, uV", "Wanted less third order, dB", "IIP3, mV"],
         two_tone_rows,
@@ -247,12 +285,12 @@ def write_record(path, run_folder, record, parameters, lo_gains, compression, p1
         "so the levels leave out the RF input network's response away from 868 MHz. The pair has no threshold mismatch at this "
         "corner, and the odd-m responses come from the small difference between the LO at the two gates of the drawn core "
         f"({parameters['lo1_amp'] * 1e3:.1f} and {parameters['lo2_amp'] * 1e3:.1f} mV, {abs(parameters['lo2_deg']):.2f} degrees apart). "
-        f"With the LO at G2 made the exact opposite of that at G1, the m = 1, n = 1 response is {balanced:.1f} dBc.",
+        f"With the LO at G2 made the exact opposite of that at G1, the m = 1, n = 1 response is {cell(balanced, '{:.1f}')} dBc.",
         None,
         ["m", "n", "RF, MHz", "Level, dBc"],
         [
-            [str(spur["m"]), str(spur["n"]), f"{spur['frequency'] / 1e6:.3f}", f"{20 * math.log10(spur['level'] / wanted['level']):.1f}"]
-            for spur in spurs
+            [str(run["m"]), str(run["n"]), f"{run['frequency'] / 1e6:.3f}", spur_level(spur, wanted)]
+            for run, spur in zip(spur_runs(), spurs)
         ],
     )
     path.write_text("\n".join(lines) + "\n")
@@ -273,8 +311,8 @@ def main():
     lo_gains = lo_sweep(work, parameters, vdd, temp)
     compression = compression_sweep(work, parameters, vdd, temp)
     two_tone_results = two_tone(work, parameters, vdd, temp)
-    lowest = two_tone_results[0]
-    iip3 = lowest["amplitude"] * math.sqrt(lowest["wanted"] / lowest["third"])
+    lowest = next((result for result, _ in two_tone_results if result is not None), None)
+    iip3 = lowest["amplitude"] * math.sqrt(lowest["wanted"] / lowest["third"]) if lowest else None
     spurs = spur_table(work, parameters, vdd, temp)
     balanced = balanced_lo_spur(work, parameters, vdd, temp)
 
@@ -283,6 +321,12 @@ def main():
     plot_two_tone(doc / "model_two_tone.png", two_tone_results, iip3)
     write_record(doc / "model_sweeps.md", run_folder, record, parameters, lo_gains, compression, p1db, small_gain, two_tone_results, iip3, spurs, balanced)
     print(f"model sweeps written to {doc / 'model_sweeps.md'}")
+
+    failed = [reason for _, reason in lo_gains + compression + two_tone_results + spurs + [balanced] if reason]
+    for reason in failed:
+        print(f"model_sweep: a point failed: {reason}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -166,3 +166,12 @@ def test_lo_scaling_keeps_the_ratio():
     scaled = model_sweep.lo_scaled(dict(PARAMETERS, lo2_amp=0.15), 0.62)
     assert scaled["lo1_amp"] + scaled["lo2_amp"] == pytest.approx(0.62)
     assert scaled["lo1_amp"] / scaled["lo2_amp"] == pytest.approx(0.1636 / 0.15)
+
+
+def test_a_failed_sweep_point_is_kept_with_its_reason():
+    def fails(argument):
+        raise bench.BenchError(f"no run at {argument}")
+
+    assert model_sweep.attempt(fails, 3) == (None, "no run at 3")
+    assert model_sweep.cell(model_sweep.attempt(fails, 3), "{:.2f}") == "failed: no run at 3"
+    assert model_sweep.cell(model_sweep.attempt(lambda argument: argument / 2, 3), "{:.2f}") == "1.50"
