@@ -58,7 +58,7 @@ Sources. Release run: `signoff run signoff/mixer.toml --release` on commit aab42
 | Reference current I_REF | corners | 3.70 (ss_cold) | 5.02 | 6.69 | uA | release run, startup bench, schematic |
 | Reference settling, 1 us supply ramp | corners | 0.99 |  | 1.01 | us | release run, startup bench, schematic |
 | RF amplitude at 1 dB compression, HI | corners | 107 (ss_cold) | 145 | 208 (ff_hot) | mV peak | model, release run |
-| Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 395 |  | mV peak | model, make sweep on 52927f3 |
+| Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 395 |  | mV peak | model, make sweep on 4ed3446 |
 | Model less transistors, HI gain | corners | +0.09 (ss_cold) | +0.20 | +0.80 (ff_hot) | dB | model bench, release run |
 
 The supply-current rows of the specification apply at tt, where the HI range draws 299.6 uA against 400 uA. At ff_hot the PTAT currents are about 1.36 times larger and the HI range draws 402 uA.
