@@ -1,10 +1,10 @@
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_bench import printed  # noqa: E402
 from spectrum import F_IF, F_LO, IF_OFFSETS, RF_AMPLITUDE, check_window, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "slown_fastp_hot", "ff_hot_high_rc"]
@@ -46,15 +46,6 @@ def if_spectrum(window, path):
     plt.close(figure)
 
 
-def read_post(folder):
-    figures = {}
-    for line in (folder / "post.log").read_text().splitlines():
-        found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures
-
-
 def if_response(spec, path):
     """Gain at the three IF offsets from every if_response run."""
     plt = pyplot()
@@ -63,11 +54,8 @@ def if_response(spec, path):
     for index, corner in enumerate(CORNERS):
         for hi, style in ((1, "-"), (0, "--")):
             folder = spec / "if_response" / f"{corner}_hi_{hi}"
-            figures = read_post(folder)
             names = [f"gain_{offset / 1e6:.1f}".replace(".", "m") + "_db" for offset in IF_OFFSETS]
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise ValueError(f"{folder} has no {', '.join(missing)}")
+            figures = printed((folder / "post.log").read_text(), names)
             label = corner if hi else None
             axes.plot(offsets, [figures[name] for name in names], style, marker="o", color=f"C{index}", label=label)
     axes.set_xlabel("IF, MHz (RF at 866 MHz plus the IF)")

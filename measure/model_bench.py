@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spectrum import DRIFT_LIMIT, F_IF, F_LO, F_RF, RF_AMPLITUDE, WaveformError, check_window, drift, mixer_figures, read_wrdata, tone  # noqa: E402
+from spectrum import DRIFT_LIMIT, F_IF, F_LO, F_RF, RF_AMPLITUDE, WaveformError, check_window, drift, mixer_figures, phasor, read_wrdata, tone  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -79,14 +79,6 @@ def compile_model(folder):
 
 
 # TONES
-def phasor(time, values, frequency):
-    """Complex amplitude X with values ~ |X| cos(2 pi f t + arg X), over whole periods."""
-    check_window(time, length=0)
-    samples = np.asarray(values[:-1], dtype=float)
-    turn = np.exp(-2j * np.pi * frequency * np.asarray(time[:-1]))
-    return 2 * np.dot(samples, turn) / len(samples)
-
-
 def degrees(angle):
     return (math.degrees(angle) + 180) % 360 - 180
 

@@ -56,15 +56,21 @@ def check_window(time, length=WINDOW, grid=GRID):
         raise WaveformError(f"the window spans {span * 1e6:.4f} us, not whole periods of every tone")
 
 
-def tone(time, values, frequency, grid=GRID):
-    """Peak amplitude of one tone, by a DFT over whole periods (the last sample closes the window)."""
+def phasor(time, values, frequency, grid=GRID):
+    """Complex amplitude X of one tone, values ~ |X| cos(2 pi f t + arg X) with t the simulation
+    time, by a DFT over whole periods (the last sample closes the window)."""
     check_window(time, length=0, grid=grid)
     if abs(frequency / grid - round(frequency / grid)) > 1e-9:
         raise WaveformError(f"{frequency:g} Hz is not on the {grid:g} Hz grid")
     samples = np.asarray(values[:-1], dtype=float)
-    phase = np.exp(-2j * np.pi * frequency * (np.asarray(time[:-1]) - time[0]))
+    turn = np.exp(-2j * np.pi * frequency * np.asarray(time[:-1]))
     scale = 1.0 if frequency == 0 else 2.0
-    return scale * abs(np.dot(samples, phase)) / len(samples)
+    return scale * np.dot(samples, turn) / len(samples)
+
+
+def tone(time, values, frequency, grid=GRID):
+    """Peak amplitude of one tone."""
+    return abs(phasor(time, values, frequency, grid))
 
 
 def mean(time, values, grid=GRID):
