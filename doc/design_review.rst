@@ -22,7 +22,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - An exponential-law model with the subthreshold slope reads the HI gain 6 to 7 dB high.
      - serious
      - The model takes n as the large-signal slope with the LO running, I_tot / (V_T dI_mean / dV_B) at I_tot, from the drawn core's block runs at each corner (model note "Verilog-A model notes").
-     - row model_agreement (model bench, every CI corner): the model reads 0.09 to 0.80 dB above the transistors; row model_function_typ at tt.
+     - row model_agreement (model bench, every CI corner): the model reads 0.09 to 0.80 dB above the extracted-core transistors in the release run of aab425a; row model_function_typ at tt.
    * - After LO start the servo must lower VB by 70 to 150 mV, and a plain weak-inversion OTA needs about 60 us, which puts the mixer bench over its CPU budget.
      - serious
      - A degenerated lvt input pair (D of about 10) slews at about 10 mV/us with IFI at VSS. The mixer post script fails a window whose IF mean drifts by more than 1 mV between its halves.
@@ -143,7 +143,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
      - the model bench's printed mixer_gain_db and mixer_if_drift_mv at every CI corner.
    * - Planted circuit faults: the LO driver's reference mirror in ptat_ref written with L = 8 um (39 mV per gate at tt), and the servo's compensation capacitor written with m = 2.
      - test
-     - The first moves the model's LO parameter and its gain (8.8 dB at tt); the second cuts the phase margin to 17 to 26 degrees.
+     - The first moves the model's LO parameter and its gain (8.8 dB at tt, model bench through signoff sim in a patched copy); the second cuts the phase margin to 17 to 26 degrees (servo_loop bench through signoff sim at tt, ss_cold and ff_hot in a patched copy, extracted core with the schematic servo).
      - [[fault]] entries of signoff/mixer.toml: rows model_function_typ (model bench) and servo_phase_margin (servo_loop bench).
    * - The IP has no clocked logic (MODE is a static pin), so there is no RTL, no logic bench and no OpenROAD flow to review.
      - none

@@ -89,7 +89,7 @@ Power-up at ss_cold is slow because VB starts at 0 V and the servo's OTA raises 
 
 ## Model
 
-model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.09 to 0.80 dB above the transistors in the HI range over the CI corners. `make sweep` records its gain against LO amplitude, compression, two-tone products and spurious responses at tt (note "Model sweeps at tt").
+model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.09 to 0.80 dB above the extracted-core transistors in the HI range over the CI corners (release run). `make sweep` records its gain against LO amplitude, compression, two-tone products and spurious responses at tt (note "Model sweeps at tt").
 
 ## Layout
 

@@ -31,7 +31,7 @@ The model bench is one command bench, measure/model_bench.py, with the cells pta
 - pair_offset.sp drives each gate alone with the LO off and gives dVt from the two currents and the local slope.
 - mixer_warm.sp is the whole transistor mixer in the HI range with VB, the compensation node, IFI and the driver outputs started at the values of the block run. The servo settles within 6 us instead of the mixer bench's 18 us, and the 2 us window after it goes through the mixer bench's post-processing, drift check included.
 
-It then compiles the model with OpenVAF, runs it at 1 mV RF and searches the 1 dB compression point, and prints model.gain_db, model.gain_error_db (model less transistors), model.p1db_mv and every parameter, each with its source. The model runs take a 5 ps step: at 25 ps the gain read 0.18 dB low against 2.5 ps, at 5 ps 0.006 dB.
+It then compiles the model with OpenVAF, runs it at 1 mV RF and searches the 1 dB compression point, and prints model.gain_db, model.gain_error_db (model less transistors), model.p1db_mv and every parameter, each with its source. The model runs take a 5 ps step: at 25 ps the gain read 0.18 dB low against 2.5 ps, at 5 ps 0.006 dB (model at the tt parameters, plain ngspice runs of the model deck, not kept).
 
 ## Agreement
 
@@ -45,13 +45,13 @@ Model bench at the five CI corners, extracted core (ptat_ref and dc_servo schema
 | slown_fastp_hot | 2.50 | 106.4 | 193.2 | 9.5 | 35.9 | 607 | 18.79 | 18.51 | +0.28 | 173 |
 | ff_hot_high_rc | 2.62 | 81.0 | 158.0 | 8.9 | 48.4 | 630 | 16.89 | 16.64 | +0.25 | 169 |
 
-The transistor gains agree with the mixer bench's in the CI run of fdf16a2 within 0.02 dB. The model reads high at every corner and meets model_agreement (1 dB), and the 0.5 dB aim is missed at ff_hot. Two effects add. The exponential law overstates the pair's second harmonic once the LO crest reaches moderate inversion, which is worst at ff_hot with 218 mV per gate. The block run also holds IFI with an ideal source, and at tt the same core with IFI free (VB held) gives 0.18 dB less than the held-IFI figures predict, because the 433 and 866 MHz ripple on IFI is no longer shorted. The model is less exact at a low LO. In a copy with the driver's reference mirror at half its width (84 mV per gate at tt) it read 1.6 dB high.
+The transistor gains agree with the mixer bench's in the CI run of fdf16a2 within 0.02 dB. The model reads high at every corner and meets model_agreement (1 dB), and the 0.5 dB aim is missed at ff_hot. Two effects add. The exponential law overstates the pair's second harmonic once the LO crest reaches moderate inversion, which is worst at ff_hot with 218 mV per gate. The block run also holds IFI with an ideal source, and at tt the same core with IFI free (VB held) gives 0.18 dB less than the held-IFI figures predict (extracted core, a plain ngspice run of the block deck with IFI left free, not kept), which we put down to the 433 and 866 MHz ripple on IFI that the source shorts. The model is less exact at a low LO. In a copy with the driver's reference mirror at half its width (84 mV per gate at tt) it read 1.6 dB above the transistors (signoff sim of the model bench at tt in the patched copy, extracted core, with the 100 kHz hold of the list below).
 
 ## Attempts that were dropped
 
-- n as the slope between two biases 60 mV apart (the shm_core bench's method) gave errors of -0.50 (tt), +0.69 (ss_cold), -1.44 (ff_hot), -1.07 (slown_fastp_hot) and +0.28 dB (ff_hot_high_rc). The slope over 65 to 156 uA is not the slope at I_tot, and the definition asks for the latter.
-- Adding the driver's third harmonic at the gates (10 to 16 mV, about -100 degrees) as a further drive moved the model 0.08 to 0.38 dB further from the transistors at every corner but ff_hot, so the drive keeps the fundamental and the common-mode tone.
-- A hold that crossed over at 100 kHz took part in the IF. It added 0.14 dB at 2 MHz against the closed form of the equations, while the real servo's loop gain at 2 MHz is about -48 dB (servo_loop deck with the loop gain read at 2 MHz, tt, HI). The hold now crosses over at 1 kHz and each run starts it at the bias that its drive needs.
+- n as the slope between two biases 60 mV apart (the shm_core bench's method) gave errors, model less transistors on the extracted core through signoff sim at the five CI corners, of -0.50 (tt), +0.69 (ss_cold), -1.44 (ff_hot), -1.07 (slown_fastp_hot) and +0.28 dB (ff_hot_high_rc). The slope over 65 to 156 uA is not the slope at I_tot, and the definition asks for the latter.
+- Adding the driver's third harmonic at the gates (10 to 16 mV, about -100 degrees) as a further drive moved the model 0.12 to 0.38 dB further from the transistors at every corner but ff_hot, where it came 0.07 dB closer (model runs on the block results of the same signoff sim runs, with the 100 kHz hold), so the drive keeps the fundamental and the common-mode tone.
+- A hold that crossed over at 100 kHz took part in the IF. It added 0.14 dB at 2 MHz against the closed form of the equations, while the real servo's loop gain at 2 MHz is about -48 dB (a copy of the servo_loop deck that also reads the loop gain at 2 MHz, through signoff sim at tt in the HI range, extracted core, not kept). The hold now crosses over at 1 kHz and each run starts it at the bias that its drive needs.
 
 ## Limits of the model
 
