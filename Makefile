@@ -15,13 +15,14 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-.PHONY: help mode typ corners mc blocks crossings recovery draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
+.PHONY: help mode typ corners mc blocks noise noise-figure crossings recovery draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
 
 help:
 	@echo "make typ MODE=HI|LO   whole mixer at typical (about 3 minutes of CPU)"
 	@echo "make corners          whole mixer and IF response at the CI corners, both ranges"
 	@echo "make mc MODE=HI|LO    whole mixer over 20 fixed-seed mismatch samples at typical"
 	@echo "make blocks           block benches at typical"
+	@echo "make noise            noise bench at the CI corners, HI range (about 1 minute of CPU each)"
 	@echo "make crossings        block benches and the whole mixer at the crossings (hours of CPU)"
 	@echo "make recovery         LO start, MODE changes and power-up at the CI corners (hours of CPU)"
 	@echo "make layout           draw mixer_core, DRC, LVS and its row, then the mixer at tt on the extracted core"
@@ -54,6 +55,13 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) lo_driver --corner tt --out build/sim/lo_driver
 	$(SIGNOFF) sim $(CONFIG) shm_core --corner tt --out build/sim/shm_core
 	$(SIGNOFF) sim $(CONFIG) servo_loop --corner tt --at hi=0,1 --out build/sim/servo_loop
+
+noise: extract
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=1 --samples 0 --out build/sim/noise
+
+# after a whole signoff run of signoff/mixer.toml: noise figures from its if_noise and gain_hi rows
+noise-figure:
+	python3 measure/noise_figure.py build/signoff/mixer/spec/values.csv
 
 # A sim run exits non-zero when a figure misses a row (the 1 us ramp misses the 1 ms ramp's row), so
 # the record targets go on to their next bench and leave the verdict to the printed table.

@@ -1,10 +1,12 @@
 core_lo drawn core bench
+.include circuits/ptat_ref.spice
 Vdd VDD 0 {vdd}
-Xdut VDD 0 LOP LON RF MODE IF ILO ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
+Xdut VDD 0 LOP LON RF MODE IF VTAIL ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
 
-* PTAT REFERENCES
-Bilo 0 ILO I=5u*(temper+273.15)/300.15
-Bild ILD 0 I=5u*(temper+273.15)/300.15
+* PTAT REFERENCE
+* The tail's gate, the load's current and VCAS come from the reference block, as in the mixer.
+Xref VDD 0 VTAIL ILD ISV VCAS ptat_ref
+Visv ISV VDD 0
 
 * LO SOURCE
 Vlop SP 0 sin(0 0.2 433e6)
@@ -14,7 +16,6 @@ Rlon SN LON 50
 
 * CORE BIAS
 Vb VB 0 0.58
-Vc VCAS 0 1.15
 Vi IFI 0 {vdd/2}
 Vm MODE 0 {vdd}
 Rrf RF 0 1k

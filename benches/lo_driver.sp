@@ -1,13 +1,17 @@
 lo_driver block bench
 
 .include circuits/lo_driver.spice
+.include circuits/ptat_ref.spice
 .include circuits/shm_core.spice
 Vdd VDD 0 {vdd}
-Xdrv VDD 0 ILO LOP LON LDP LDN lo_driver
+Xdrv VDD 0 VTAIL LOP LON LDP LDN lo_driver
 Xcore 0 LDP LDN RF VB VCAS IFI G1 G2 shm_core
 
 * PTAT REFERENCE AND TEMPERATURE
-Bilo 0 ILO I=5u*(temper+273.15)/300.15
+* The reference has a supply of its own, so that idd_ua reads the driver alone. Its load and servo
+* outputs return to that supply, which leaves the tail's reference as in the circuit.
+Vddref VDDREF 0 {vdd}
+Xref VDDREF 0 VTAIL VDDREF VDDREF VCASREF ptat_ref
 Btk TK 0 V=temper+273.15
 Rtk TK 0 1k
 
@@ -39,7 +43,7 @@ Cbn LDN 0 8f
 * TAIL RATIO WITHOUT THE LO
 * The tail and its reference are the same finger, so the ratio should hold 32 over the corners.
 op
-let tail_ratio = @m.xdrv.xmtail.msky130_fd_pr__nfet_01v8[id] / @m.xdrv.xmref.msky130_fd_pr__nfet_01v8[id]
+let tail_ratio = @m.xdrv.xmtail.msky130_fd_pr__nfet_01v8[id] / @m.xref.xmref.msky130_fd_pr__nfet_01v8[id]
 echo "tail_ratio = $&tail_ratio"
 
 * Settle 400 ns, then one 1 us window, which holds whole periods of 433 and 866 MHz.

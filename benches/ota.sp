@@ -19,8 +19,8 @@ Vib SRCB 0 {vdd/2}
 Rib SRCB IFIB 40k
 Bcore IFIB 0 I=1.5m*(v(GB1)+v(GB2)-0.9)/2
 Xbal VDDB 0 ISVB IFIB VBB VDD dc_servo
-XRB1 VBB GB1 0 sky130_fd_pr__res_high_po W=0.35 L=129
-XRB2 VBB GB2 0 sky130_fd_pr__res_high_po W=0.35 L=129
+XRB1 VBB GB1 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
+XRB2 VBB GB2 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
 CB1 GB1 0 600f
 CB2 GB2 0 600f
 
@@ -29,8 +29,8 @@ Bsvu ISVU 0 I=2.5u*(temper+273.15)/300.15
 Viu SRCU 0 PWL(0 {vdd/2} 1u {vdd/2} 1.1u {vdd/2+0.5})
 Riu SRCU IFIU 40k
 Xup VDD 0 ISVU IFIU VBU VDD dc_servo
-XRU1 VBU GU1 0 sky130_fd_pr__res_high_po W=0.35 L=129
-XRU2 VBU GU2 0 sky130_fd_pr__res_high_po W=0.35 L=129
+XRU1 VBU GU1 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
+XRU2 VBU GU2 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
 CU1 GU1 0 600f
 CU2 GU2 0 600f
 
@@ -39,8 +39,8 @@ Bsvd ISVD 0 I=2.5u*(temper+273.15)/300.15
 Vid SRCD 0 PWL(0 {vdd/2} 1u {vdd/2} 1.1u {vdd/2-0.5})
 Rid SRCD IFID 40k
 Xdn VDD 0 ISVD IFID VBD VDD dc_servo
-XRD1 VBD GD1 0 sky130_fd_pr__res_high_po W=0.35 L=129
-XRD2 VBD GD2 0 sky130_fd_pr__res_high_po W=0.35 L=129
+XRD1 VBD GD1 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
+XRD2 VBD GD2 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
 CD1 GD1 0 600f
 CD2 GD2 0 600f
 
@@ -49,8 +49,8 @@ Bsvl ISVL 0 I=2.5u*(temper+273.15)/300.15
 Vil SRCL 0 PWL(0 {vdd/2} 1u {vdd/2} 1.1u 0)
 Ril SRCL IFIL 40k
 Xlo VDD 0 ISVL IFIL VBL VDD dc_servo
-XRL1 VBL GL1 0 sky130_fd_pr__res_high_po W=0.35 L=129
-XRL2 VBL GL2 0 sky130_fd_pr__res_high_po W=0.35 L=129
+XRL1 VBL GL1 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
+XRL2 VBL GL2 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
 CL1 GL1 0 600f
 CL2 GL2 0 600f
 
@@ -58,8 +58,8 @@ Bsvh ISVH 0 I=2.5u*(temper+273.15)/300.15
 Vih SRCH 0 PWL(0 {vdd/2} 1u {vdd/2} 1.1u {vdd})
 Rih SRCH IFIH 40k
 Xhi VDD 0 ISVH IFIH VBH VDD dc_servo
-XRH1 VBH GH1 0 sky130_fd_pr__res_high_po W=0.35 L=129
-XRH2 VBH GH2 0 sky130_fd_pr__res_high_po W=0.35 L=129
+XRH1 VBH GH1 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
+XRH2 VBH GH2 0 sky130_fd_pr__res_high_po W=0.35 L=17.5
 CH1 GH1 0 600f
 CH2 GH2 0 600f
 

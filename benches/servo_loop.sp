@@ -16,9 +16,9 @@ Cload IF 0 0.3p
 
 * TOP LEVEL WITH THE LOOP OPEN AT VB
 * The servo's own supply runs through Vota so that its current can be read.
-Xref VDD 0 ILO ILD ISV VCAS ptat_ref
+Xref VDD 0 VTAIL ILD ISV VCAS ptat_ref
 Xservo VDDOTA 0 ISV IFI VBOTA MODE dc_servo
-Xmixer VDD 0 LOP LON RF MODE IF ILO ILD VCAS VBCORE IFI LDP LDN G1 G2 mixer_core
+Xmixer VDD 0 LOP LON RF MODE IF VTAIL ILD VCAS VBCORE IFI LDP LDN G1 G2 mixer_core
 Xwires 0 RF IFI IF VBCORE LOP LON wire_loads
 
 * INJECTION

@@ -12,13 +12,13 @@ Btk TK 0 V=temper+273.15
 Rtk TK 0 1g
 
 * BIAS AND LO DRIVE
-Xref VDD 0 ILO ILD ISV VCAS ptat_ref
+Xref VDD 0 VTAIL ILD ISV VCAS ptat_ref
 XMsv ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vlop LOPOPEN 0 SIN(0 0.2 433e6)
 Vlon LONOPEN 0 SIN(0 -0.2 433e6)
 Rlop LOPOPEN LOP 50
 Rlon LONOPEN LON 50
-Xdriver VDD 0 ILO LOP LON LDP LDN lo_driver
+Xdriver VDD 0 VTAIL LOP LON LDP LDN lo_driver
 
 * RF FROM 1 KOHM
 Vrf RFOPEN 0 SIN(0 1m 868e6)

@@ -49,14 +49,16 @@ XAS VBO DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.122 as=0.122 p
 XAB VBO DET VB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
-* 22 plates of 30 um square, the largest the generator draws
-XCC VBO VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=22
+* 18 plates of 30 um square, the largest the generator draws. C_X hangs on VBO through R_X at
+* the loop's crossover, so the two together (41 pF) set the OTA's integrator.
+XCC VBO VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=18
 
 * OUTPUT FILTER
-* 150 kohm into 1.3 pF and the gates behind R_B put a pole near 400 kHz, which cuts the loop gain
+* 37.5 kohm into 8.5 pF and the gates behind R_B put a pole near 400 kHz, which cuts the loop gain
 * at the IF. Without it the OTA's mirror lag turns the loop's small residue at 1.5 to 2.5 MHz
-* into a tilt of 0.1 to 0.2 dB across the IF band.
-XRX VBO VB VSS sky130_fd_pr__res_high_po W=0.35 L=150
-XCX VB VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+* into a tilt of 0.1 to 0.2 dB across the IF band. R_X's noise reaches the gates, so a quarter of
+* the first 150 kohm, with C_X raised from 1.3 pF to keep the pole, halves it.
+XRX VBO VB VSS sky130_fd_pr__res_high_po W=0.35 L=37.5
+XCX VB VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=5
 
 .ends dc_servo

@@ -4,13 +4,18 @@
 * 2 um fingers at L = 2 um in every device, written as m copies with the mult that the kit's
 * mismatch needs, so that reference and halves share one threshold shift with the extracted
 * fingers. L = 2 um keeps the output resistance of the halves well above R_IF.
-* The reference takes 20 uA, which keeps its diode near 2.5 kohm. The drain-to-gate coupling of the
-* halves reaches IFI multiplied by the halves' gm over the diode's, and with a 5 uA reference that
-* added about 90 fF to IFI on the extracted core.
 XMPR ILD ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=8 mult=8 ad=0.29 as=0.315 pd=2.29 ps=2.48
 * two equal halves of 2 x I_LD (40 uA each at 27 C)
-XMPA IFI ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=16 mult=16 ad=0.29 as=0.315 pd=2.29 ps=2.48
-XMPB HB ILD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=16 mult=16 ad=0.29 as=0.315 pd=2.29 ps=2.48
+XMPA IFI PG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=16 mult=16 ad=0.29 as=0.315 pd=2.29 ps=2.48
+XMPB HB PG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=16 mult=16 ad=0.29 as=0.315 pd=2.29 ps=2.48
+
+* GATE FILTER
+* 1 Mohm into about 8 pF puts the corner near 20 kHz, so that the reference's noise and the
+* resistor's own stay out of the IF band. The pfet gate capacitor is referred to VDD, the halves'
+* source, and sits at their source-gate voltage. It also holds PG against the halves' drain-gate
+* coupling from IFI, which the diode alone had to absorb.
+XRFL ILD PG VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XCFL VDD PG VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=5 nf=1 m=24 mult=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RANGE SWITCH
 * in series with half B

@@ -1,7 +1,7 @@
 .subckt menhalflo_mixer VDD VSS RF LOP LON MODE IF
-Xref VDD VSS ILO ILD ISV VCAS ptat_ref
+Xref VDD VSS VTAIL ILD ISV VCAS ptat_ref
 Xservo VDD VSS ISV IFI VB MODE dc_servo
-Xmixer VDD VSS LOP LON RF MODE IF ILO ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
+Xmixer VDD VSS LOP LON RF MODE IF VTAIL ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
 Xwires VSS RF IFI IF VB LOP LON wire_loads
 .ends menhalflo_mixer
 

@@ -1,4 +1,4 @@
-.subckt ptat_ref VDD VSS ILO ILD ISV VCAS
+.subckt ptat_ref VDD VSS VTAIL ILD ISV VCAS
 
 * BETA MULTIPLIER
 * K = 8, unit device near an inversion coefficient of 0.3 at 5 uA
@@ -24,14 +24,31 @@ XMLO ILO N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58
 XMLD ILD N1 VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=44.6 ps=50.2
 XMSV ISV N1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 
+* LO TAIL REFERENCE
+* One finger of the driver's tail (W = 1 um, L = 1 um) at I_LO, shared by every driver tail so that
+* the tails' ratio holds whatever this device's own threshold
+XMREF ILO ILO VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TAIL GATE FILTER
+* 1 Mohm into about 8 pF puts the corner near 20 kHz, so that neither the reference's noise nor
+* the resistor's own reaches the 2 MHz IF. The nfet gate capacitor sits at the tail's gate-source
+* voltage, in inversion at every corner.
+XRFT ILO VTAIL VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XCFT VSS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=5 nf=1 m=22 mult=22 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * CASCODE BIAS
 * a copy of XM4 in the same bin, 5 uA
-XMVP VCAS N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+XMVP VCD N2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 * 5 uA/um, between the cascode's 8 uA/um in HI and 4 uA/um in LO
-XMVR VCAS VCAS SV VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMVR VCD VCD SV VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * about 71 kohm, 0.36 V at 5 uA
 XRVC SV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=150
-* about 1 pF, holds the gate against the cascode's own Cgs at 433 and 866 MHz
+
+* CASCODE GATE FILTER
+* as the tail's, on VCAS near 1.15 V. The 1 pF MIM capacitor holds the gate against the cascode's
+* own Cgs at 433 and 866 MHz, where the long gate capacitor's channel does not.
+XRFC VCD VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XCFC VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=5 nf=1 m=22 mult=22 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCVC VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 .ends ptat_ref

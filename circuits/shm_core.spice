@@ -20,9 +20,10 @@ XCRF1 G1 RF sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCRF2 G2 RF sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * GATE BIAS
-* About 35 kohm, fifty times the gate-node impedance at 433 MHz. A longer R_B puts the gate pole
-* near the IF, where its lag in the servo loop tilts the IF response.
-XRB1 VB G1 VSS sky130_fd_pr__res_high_po W=0.35 L=35
-XRB2 VB G2 VSS sky130_fd_pr__res_high_po W=0.35 L=35
+* About 17.5 kohm. Its thermal noise at the gates is the largest left once the bias is filtered.
+* Half of the first 35 kohm costs 0.5 dB of gain in LO swing and k_RF, and a quarter cost 1.5 dB
+* for about the same noise against the gain (tt, schematic).
+XRB1 VB G1 VSS sky130_fd_pr__res_high_po W=0.35 L=17.5
+XRB2 VB G2 VSS sky130_fd_pr__res_high_po W=0.35 L=17.5
 
 .ends shm_core

@@ -1,6 +1,6 @@
 # SIZES
 # One line per drawn device: generator and parameters. A MOS w is one finger's width; a split device
-# (the tail) lists each part, and LVS adds the parts back up.
+# (the tail, C_FL) lists each part, and LVS adds the parts back up.
 set device {
     XM12     {nfet_01v8 w 5 l 0.15 nf 14}
     XM3      {nfet_01v8 w 5 l 0.35 nf 2}
@@ -10,7 +10,6 @@ set device {
     XMN2     {nfet_01v8 w 1 l 0.15 nf 8}
     XMTAIL1  {nfet_01v8 w 1 l 1 nf 17 topc 1 botc 0}
     XMTAIL2  {nfet_01v8 w 1 l 1 nf 16 topc 1 botc 0}
-    XMREF    {nfet_01v8 w 1 l 1 nf 1 topc 1 botc 0}
     XMCOPY   {nfet_01v8 w 1 l 2 nf 1 topc 1 botc 0}
     XMREP    {nfet_01v8 w 1 l 0.15 nf 1}
     XMIN     {nfet_01v8 w 0.5 l 0.15 nf 1}
@@ -18,8 +17,12 @@ set device {
     XMIP     {pfet_01v8 w 1 l 0.15 nf 1}
     XMSW     {pfet_01v8 w 2 l 0.15 nf 4}
     XLOAD    {pfet_01v8 w 2 l 2 nf 40 topc 1 botc 0}
-    XRB1     {res_high_po_0p35 w 0.35 l 35 nx 3}
-    XRB2     {res_high_po_0p35 w 0.35 l 35 nx 3}
+    XCFL1    {pfet_01v8 w 10 l 5 nf 6 topc 0 botc 1}
+    XCFL2    {pfet_01v8 w 10 l 5 nf 6 topc 0 botc 1}
+    XCFL3    {pfet_01v8 w 10 l 5 nf 6 topc 0 botc 1}
+    XCFL4    {pfet_01v8 w 10 l 5 nf 6 topc 0 botc 1}
+    XRB1     {res_high_po_0p35 w 0.35 l 17.5 nx 3}
+    XRB2     {res_high_po_0p35 w 0.35 l 17.5 nx 3}
     XRDP     {res_high_po_1p41 w 1.41 l 20.5 nx 1}
     XRDN     {res_high_po_1p41 w 1.41 l 20.5 nx 1}
     XRGP     {res_high_po_0p35 w 0.35 l 19.1 nx 1}
@@ -28,6 +31,7 @@ set device {
     XRLU     {res_high_po_0p35 w 0.35 l 94 nx 8}
     XRLD     {res_high_po_0p35 w 0.35 l 94 nx 8}
     XRF      {res_high_po_0p35 w 0.35 l 8.5 nx 2}
+    XRFL     {res_high_po_0p35 w 0.35 l 1000 nx 56}
     XCLO1    {cap_mim_m3_1 w 14 l 14}
     XCLO2    {cap_mim_m3_1 w 14 l 14}
     XCRF1    {cap_mim_m3_1 w 7 l 7}
@@ -621,10 +625,15 @@ set gap 1.5
 set axis 49
 
 # LOAD ROW
+# Both fingers of an R strip have their gates on ILD, those of A and B strips on PG.
 set strips {}
-foreach drain $loadorder { lappend strips VDD [string map {A IFI B HB R ILD} $drain] }
+set gates {}
+foreach drain $loadorder {
+    lappend strips VDD [string map {A IFI B HB R ILD} $drain]
+    lappend gates {*}[lrepeat 2 [expr {$drain eq "R" ? "ILD" : "PG"}]]
+}
 lappend strips VDD
-transistor XLOAD 18 1 $strips [repeat [param XLOAD nf] ILD] VDD
+transistor XLOAD 18 1 $strips $gates VDD
 
 # MODE SWITCH
 set reach(XMSW:HB) -1.5
@@ -682,6 +691,16 @@ capright XCLO2 [expr {[right XCRF2] + $gap}] $ycap G2 LDN
 capleft XCIP [expr {[left XCLO1] - $gap}] $ycap GP LOP
 capright XCIN [expr {[right XCLO2] + $gap}] $ycap GN LON
 
+# GATE FILTER
+# R_FL lies above the right end of the load row, and C_FL, split into four rows of six fingers, stacks
+# over it right of C_IN, so that PG stays short and clear of IFI.
+res XRFL [expr {[right XRF] + $gap}] 11.8 {ILD PG}
+set y [expr {[top XRFL] + 1}]
+foreach name {XCFL1 XCFL2 XCFL3 XCFL4} {
+    transistor $name [expr {[right XCIN] + 0.75}] $y [repeat [expr {[param $name nf] + 1}] VDD] [repeat [param $name nf] PG]
+    set y [expr {[top $name] + 0.5}]
+}
+
 # LO DRIVER
 # The pair as P N N P, mirrored about the axis, over the tail's two halves.
 set ydriver [expr {[top XCIP] + 5}]
@@ -698,8 +717,8 @@ transistor XMP1 [expr {[right XMN2] + $quadgap}] $ydriver [alternate [expr {[par
 transistor XMN1 [expr {$axis - 0.75}] $ydriver [alternate [expr {[param XMN1 nf] + 1}] SRC LDP] [repeat [param XMN1 nf] GN] VSS -right
 transistor XMP2 [expr {[left XMN1] - $quadgap}] $ydriver [alternate [expr {[param XMP2 nf] + 1}] SRC LDN] [repeat [param XMP2 nf] GP] VSS -right
 set ytail [expr {[top XMN1] + 1.8}]
-transistor XMTAIL1 [expr {$axis - 0.75}] $ytail [alternate [expr {[param XMTAIL1 nf] + 1}] VSS SRC] [repeat [param XMTAIL1 nf] ILO] VSS -right
-transistor XMTAIL2 [expr {$axis + 0.75}] $ytail [alternate [expr {[param XMTAIL2 nf] + 1}] VSS SRC] [repeat [param XMTAIL2 nf] ILO]
+transistor XMTAIL1 [expr {$axis - 0.75}] $ytail [alternate [expr {[param XMTAIL1 nf] + 1}] VSS SRC] [repeat [param XMTAIL1 nf] VTAIL] VSS -right
+transistor XMTAIL2 [expr {$axis + 0.75}] $ytail [alternate [expr {[param XMTAIL2 nf] + 1}] VSS SRC] [repeat [param XMTAIL2 nf] VTAIL]
 
 # Loads and input bias beside the tail, mirrored.
 res XRDN [expr {$axis + 25}] $ydriver {LDN VDD} -flip
@@ -710,7 +729,7 @@ res XRS [expr {[left XRGP] - $gap}] $ydriver {REPS VSS} -right
 
 # Bias replica above the tail, under the supply track; its own tracks run below it.
 set ybias [expr {[top XRDP] - 7.5}]
-foreach {name strip} {XMREF {VSS ILO} XMCOPY {VSS PBIAS} XMREP {REPS VBI}} {
+foreach {name strip} {XMCOPY {VSS PBIAS} XMREP {REPS VBI}} {
     set reach($name:[lindex $strip 0]) -1.2
     set reach($name:[lindex $strip 1]) 1.2
 }
@@ -719,8 +738,7 @@ set reach(XMPDC:VBI) 1.2
 set reach(XMPDC:PBIAS) @[expr {$xbias - 0.8}]
 set reach(XMPDC:PBIAS.top) @[expr {$xbias - 0.8}]
 transistor XMPDC $xbias $ybias {PBIAS VDD VBI} {PBIAS PBIAS}
-transistor XMREF [expr {[right XMPDC] + 3}] $ybias {VSS ILO} ILO
-transistor XMCOPY [expr {[right XMREF] + 3}] $ybias {VSS PBIAS} ILO
+transistor XMCOPY [expr {[right XMPDC] + 3}] $ybias {VSS PBIAS} VTAIL
 transistor XMREP [expr {[right XMCOPY] + 3}] $ybias {REPS VBI} VBI
 
 # NETS
@@ -732,13 +750,14 @@ set east [expr {[right XCIN] + 1.6}]
 # load and switch
 route MODEB 5.6 {XMSW:MODEB.top 0.5 XMSW:MODEB.bottom 0.5 XMIP:MODEB 1 XMIN:MODEB 1}
 set track(MODE) [route MODE 6.4 {XMIP:MODE.top 0.5 XMIN:MODE.top 0.5}]
-set track(VDD) [route VDD 8.0 [list XLOAD:VDD 0.02 XMIP:VDD 0 XMSW:body 0.5 XRLU:VDD 0.5 @$west -]]
-set track(ILD) [route ILD 7.2 {XLOAD:ILD 0.5 XLOAD:ILD.top 0.3}]
+set track(VDD) [route VDD 8.0 [list XLOAD:VDD 0.02 XMIP:VDD 0 XMSW:body 0.5 XRLU:VDD 0.5 XCFL1:VDD 0.05 XCFL2:VDD 0.05 XCFL3:VDD 0.05 XCFL4:VDD 0.05 @$west -]]
+set track(ILD) [route ILD 7.2 {XLOAD:ILD 0.5 XLOAD:ILD.top 0.3 XRFL:ILD 0.5}]
 route HB 8.8 {XLOAD:HB 0.7 XMSW:HB 0.5}
 set track(IFI) [route IFI 9.6 {XM3:IFI 0.5 XMSW:IFI 0.5 XLOAD:IFI 0.9 XRLU:IFI 0.5 XRLD:IFI 0.5 XRF:IFI 0.5}]
 set track(VSS) [route VSS 10.4 [list XMIN:VSS 0 XRLD:VSS 0.5 @$east -]]
 set track(IF) [route IF 11.2 {XRF:IF 0.5}]
 set track(VB) [route VB 12.0 {XRB1:VB 0.5 XRB2:VB 0.5}]
+route PG 12.0 {XLOAD:PG.top 0.98 XRFL:PG 0.5 XCFL1:PG.bottom 1 XCFL2:PG.bottom 1 XCFL3:PG.bottom 1 XCFL4:PG.bottom 1}
 
 # core
 set ysplit [expr {[bottom XM12] - 0.8}]
@@ -764,8 +783,8 @@ route GP [expr {$ychannel + 3.9}] {XMP2:GP.top 0 XMP2:GP.bottom 0 XMP1:GP.top 1 
 even LDP LDN
 even GP GN
 route SRC [expr {[top XMN1] + 0.8}] {XMP2:SRC 0.7 XMN1:SRC 0.7 XMN2:SRC 0.3 XMP1:SRC 0.3 XMTAIL1:SRC 0.9 XMTAIL2:SRC 0.1}
-set track(ILO) [route ILO [expr {[top XMTAIL1] + 0.9}] {XMTAIL1:ILO.top 0.7 XMTAIL2:ILO.top 0.3 XMREF:ILO 1 XMREF:ILO.top 0.5 XMCOPY:ILO.top 0.5}]
-route VSS [expr {[top XMTAIL1] + 1.7}] [list XMTAIL1:VSS 0.5 XMTAIL2:VSS 0.5 XMREF:VSS 0 XMCOPY:VSS 0 XRS:VSS 0.5 @$east 10.4]
+set track(VTAIL) [route VTAIL [expr {[top XMTAIL1] + 0.9}] {XMTAIL1:VTAIL.top 0.7 XMTAIL2:VTAIL.top 0.3 XMCOPY:VTAIL.top 0.5}]
+route VSS [expr {[top XMTAIL1] + 1.7}] [list XMTAIL1:VSS 0.5 XMTAIL2:VSS 0.5 XMCOPY:VSS 0 XRS:VSS 0.5 @$east 10.4]
 route REPS [expr {[top XMTAIL1] + 2.5}] {XMREP:REPS 0 XRS:REPS 0.5}
 route PBIAS [expr {[top XMTAIL1] + 3.3}] {XMCOPY:PBIAS 1 XMPDC:PBIAS 0 XMPDC:PBIAS.top 0}
 route VBI [expr {[top XMTAIL1] + 4.1}] {XMREP:VBI 1 XMREP:VBI.bottom 0.5 XMPDC:VBI 1 XRGP:VBI 0.5 XRGN:VBI 0.5}
@@ -773,7 +792,7 @@ route VDD [expr {[top XRDP] + 0.8}] [list XMPDC:VDD 0.5 XMPDC:body 0.5 XRDP:VDD 
 
 # PORTS
 set index 0
-foreach net {VDD VSS LOP LON RF MODE IF ILO ILD VCAS VB IFI LDP LDN G1 G2} { portlabel $net $track($net) [incr index] }
+foreach net {VDD VSS LOP LON RF MODE IF VTAIL ILD VCAS VB IFI LDP LDN G1 G2} { portlabel $net $track($net) [incr index] }
 check
 foreach net {G1 G2 LDP LDN GP GN} { puts "WIRE $net [area $net]" }
 puts "CELL [left XCIP] [right XCIN]"

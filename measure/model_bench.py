@@ -34,8 +34,8 @@ class BenchError(RuntimeError):
 
 
 # NGSPICE
-def write_deck(template, folder, tokens):
-    text = (DECKS / template).read_text()
+def write_deck(template, folder, tokens, decks=DECKS):
+    text = (decks / template).read_text()
     for key in sorted(tokens, key=len, reverse=True):
         text = text.replace("$" + key, tokens[key])
     left = re.findall(r"\$[A-Z][A-Z_]+", text)
@@ -84,15 +84,28 @@ def degrees(angle):
 
 
 # BLOCK SIMULATIONS
+BIAS_FIGURES = ["itot", "vt", "n_slope", "vb_start", "ldp_mean", "ldn_mean"]
+
+
+def bias_point(folder, tokens):
+    """The held bias at which the mean core current is I_tot with the LO running, and the driver's
+    mean outputs there. Returns the run's log."""
+    log = run_spice(write_deck("bias.sp", folder, tokens), folder)
+    printed(log, BIAS_FIGURES)
+    return log
+
+
 def block_parameters(folder, tokens):
     """The model's parameters from the drawn core, driver, load and servo input at this corner."""
-    log = run_spice(write_deck("blocks.sp", folder, tokens), folder)
+    log = bias_point(folder, tokens)
+    vb_start = printed(log, ["vb_start"])["vb_start"]
+    run_spice(write_deck("blocks.sp", folder, dict(tokens, VB_START=f"{vb_start:.9g}")), folder)
     offset = run_spice(write_deck("pair_offset.sp", folder, tokens), folder)
     return read_blocks(folder, log, offset)
 
 
 def read_blocks(folder, log, offset):
-    values = printed(log, ["itot", "vt", "n_slope", "vb_start", "ldp_mean", "ldn_mean"])
+    values = printed(log, BIAS_FIGURES)
     if not 1.0 < values["n_slope"] < 6.0:
         raise BenchError(f"the large-signal slope {values['n_slope']:.3g} is not plausible")
 
@@ -136,8 +149,8 @@ def read_blocks(folder, log, offset):
 
 
 SOURCES = {
-    "n": "blocks.sp, mean core current 5 mV either side of I_tot with the LO running",
-    "itot": "blocks.sp, load current into IFI at mid-supply with the core off",
+    "n": "bias.sp, mean core current 5 mV either side of I_tot with the LO running",
+    "itot": "bias.sp, load current into IFI at mid-supply with the core off",
     "dvt": "pair_offset.sp, each device alone at half of I_tot",
     "rif": "blocks.sp, 2 MHz probe on IFI with the LO running, real part",
     "cif": "blocks.sp, 2 MHz probe on IFI with the LO running, imaginary part",

@@ -14,8 +14,8 @@ Rlon LON 0 50
 Rrf RF 0 1k
 
 * BLOCKS
-Xref VDD 0 ILO ILD ISV VCAS ptat_ref
-Xmix VDD 0 LOP LON RF MODE IF ILO ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
+Xref VDD 0 VTAIL ILD ISV VCAS ptat_ref
+Xmix VDD 0 LOP LON RF MODE IF VTAIL ILD VCAS VB IFI LDP LDN G1 G2 mixer_core
 Xwires 0 RF IFI IF VB LOP LON wire_loads
 
 * GATES DRIVEN DIRECTLY
