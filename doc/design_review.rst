@@ -83,7 +83,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
      - the mixer bench's drift check at slown_fastp_hot in CI; the recovery bench at every CI corner (make recovery); make crossings, which also runs fastn_slowp_hot.
    * - The first IF pole is near 2.5 to 3.5 MHz. HI gain at IF 1.5, 2 and 2.5 MHz is 20.1, 19.1 and 18.3 dB at tt, a tilt of 1.8 dB.
      - serious
-     - No C_S or C_F, R_F of 9.4 kohm, R_LU and R_LD of 94 kohm, a 10 um cascode. The DC servo's residual loop gain at the IF, which lags by up to 180 degrees there, added 0.2 dB of tilt. R_B is now 35 kohm, an RC section at the OTA output puts a pole near 400 kHz in the loop, and the HI-range loop crossover is lower (design note "IF band tilt").
+     - No C_S or C_F, R_F of 9.4 kohm, R_LU and R_LD of 94 kohm, a 10 um cascode. The DC servo's residual loop gain at the IF, which lags by up to 180 degrees there, added 0.2 dB of tilt. R_B went to 35 kohm (17.5 kohm since the noise rework below), an RC section at the OTA output puts a pole near 400 kHz in the loop, and the HI-range loop crossover is lower (design note "IF band tilt").
      - the if_response bench and project row if_flatness in both ranges at every CI corner, and in make crossings.
    * - Bare make runs the 15-minute recovery target.
      - minor
@@ -92,7 +92,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
    * - Notes disagree with the circuit or each other (ILO pin, ISV pin at ss_cold, VB at ff_hot, R_LU, R_LD and R_B, the range switch drop).
      - minor
      - The notes were rewritten from named runs. The benches now print what the notes quote.
-     - ilo_pin_v, ild_pin_v and isv_pin_v in the startup bench, vb_v in the mixer bench, each at every corner.
+     - vtail_v (the pin was ilo_pin_v before the tail's reference moved into ptat_ref), ild_pin_v and isv_pin_v in the startup bench, vb_v in the mixer bench (printed by its meas line), each at every corner.
    * - Mirror pairs across the kit's bins: XMREF and XMTAIL, XMR and XTA or XTB, XM4 and XMVP. The LO tail gives 30.5 to 32.8 times I_LO.
      - minor
      - Every ratioed device is its unit finger with m = N and mult = N, so reference and copy get the same threshold shift. XMVP is now a copy of XM4 (design note "Finger counts and the kit's threshold shift").
@@ -141,11 +141,65 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
      - minor
      - The model bench starts VB, the compensation node, IFI and the driver outputs at the values that its block run found, and opens its 2 us window after 6 us. The drift check of the mixer bench still applies, and the gains agree with the mixer bench's within 0.02 dB.
      - the model bench's printed mixer_gain_db and mixer_if_drift_mv at every CI corner.
-   * - Planted circuit faults: the LO driver's reference mirror in ptat_ref written with L = 8 um (39 mV per gate at tt), and the servo's compensation capacitor written with m = 2.
+   * - Planted circuit faults: the LO driver's reference mirror in ptat_ref written with L = 8 um (39 mV per gate at tt), and the servo's output filter resistor written with L = 375 um for 37.5 um.
      - test
-     - The first moves the model's LO parameter and its gain (8.8 dB at tt, model bench through signoff sim in a patched copy); the second cuts the phase margin to 17 to 26 degrees (servo_loop bench through signoff sim at tt, ss_cold and ff_hot in a patched copy, extracted core with the schematic servo).
+     - The first moves the model's LO parameter and its gain (8.8 dB at tt on the released design, model bench through signoff sim in a patched copy); the second cuts the phase margin to 34 to 39 degrees (servo_loop bench through signoff sim at tt, ss_cold and ff_hot in a patched copy, schematic). The earlier second fault, C_C written with m = 2, no longer fails the margin since C_X is 8.5 pF (54 to 60 degrees at the five CI corners, schematic), so it was replaced.
      - [[fault]] entries of signoff/mixer.toml: rows model_function_typ (model bench) and servo_phase_margin (servo_loop bench).
    * - The IP has no clocked logic (MODE is a static pin), so there is no RTL, no logic bench and no OpenROAD flow to review.
      - none
      - Nothing to build.
      - none needed.
+
+Review of the released design and the quiet bias
+------------------------------------------------
+
+The released design was read as netlists, benches and records, with ``.noise`` and large-signal runs beside the project's benches. The bias rework that answers it was then read by a reviewer who had only the specification, the changed plan and the changed circuit, and who ran the schematic blocks at the CI corners and at five further crossings. Rows for the large-signal findings come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Bias noise sets a double-sideband noise figure near 42 dB: 6.75 uV/sqrt(Hz) at the IF pin at 2 MHz on the LO-off ``.noise`` run (extracted core, tt, HI), mostly the LO tail's one-finger reference copied 33 times into the tail and the beta multiplier's devices through I_LD and I_LO.
+     - serious
+     - The tail's reference diode sits in ptat_ref behind 1 Mohm and about 8 pF (corner near 20 kHz), and the filtered VTAIL drives the tail. The load halves' gate PG is filtered from their reference the same way, with the capacitor to VDD, and so is VCAS. R_X is a quarter of its old value and R_B half (note "Noise").
+     - project row if_noise (noise bench, every CI corner, HI): 876 to 950 nV/sqrt(Hz), a double-sideband noise figure of 24.2 to 28.0 dB, in the release run of afc3cc4 (extracted core, estimate).
+   * - The servo_loop bench breaks the loop with the LO off, where the core's transconductance is about 1.7 times that with the LO running, so the printed crossover is not the operating one. The core_lo bench fed ILO and ILD from ideal sources, ILD at 5 uA. The ota bench kept an old R_B, notes kept figures from before the rework, a failure note named a removed device, and the README called if_flatness binding.
+     - minor
+     - The servo notes say what the LO-off loop figure means. core_lo takes VTAIL, ILD and VCAS from ptat_ref. The ota bench's R_B follows the core's (17.5 kohm). The notes were mended from named runs. vb_v is printed by the mixer bench's meas line.
+     - row core_lo_amp (signoff/mixer_core.toml); the servo_loop and ota benches; the notes.
+   * - A 20 kHz RC in VB would sit inside the servo loop, which crosses at 57 to 118 kHz, and leave 14 to 23 degrees of margin.
+     - serious
+     - VB takes no such filter. R_X's noise is cut by R_X of 37.5 kohm with C_X of 8.5 pF at the old pole.
+     - row servo_phase_margin in both ranges at every CI corner.
+   * - The LO-off run cannot judge the noise alone: with the LO running, a tail current also moves the LO amplitude and the mean core current.
+     - serious
+     - The noise bench injects tones at VTAIL, IFI and VB with the LO running and scales the sources of each path by its transfer against the LO-off one. With R_B at 17.5 kohm the common-mode path of the tail is mostly shunted, so its LO-running transfer exceeds the LO-off one (ratio_tail 2.07 at tt on the schematic, 0.95 to 1.75 over the CI corners on the extracted core in the release run of afc3cc4), where the released design had a third.
+     - row if_noise; ratio_tail, ratio_load and ratio_vb printed at every CI corner.
+   * - C_X adds to C_C at the loop's frequencies, so the servo's crossover fell by about 14 % and the mixer bench failed its drift check at ff_hot_high_rc in HI (2.15 mV against 1 mV, schematic).
+     - serious
+     - C_C is 18 plates instead of 22, so C_C and C_X together keep the old 41 pF (design note "Servo filter capacitance in the loop").
+     - the mixer bench's drift check at ff_hot_high_rc; row servo_phase_margin.
+   * - Power-up at ss_cold does not settle within the powerup bench's 100 us. VB rises at the OTA's own slew, about 15 % slower with C_X in the loop, and the bias filters add a tail of about 18 us at ff_hot_high_rc.
+     - moderate
+     - None yet. An upward assist or a preset of VB comes with power-down, whose wake-up row needs it (the filters are bypassed while the IP wakes).
+     - the powerup bench (make recovery); servo_recovery in signoff/pending.
+   * - The startup bench read I_REF alone and ended 20 us after the ramp, when VTAIL and VCAS were still 40 and 120 mV short.
+     - minor
+     - The bench runs 100 us past the ramp and prints vtail_settle_us and vcas_settle_us (within 1 mV).
+     - the startup bench at every CI corner.
+   * - The LO-off transfer of VTAIL rises by about 10 % from 1.5 to 2 MHz, so a tail tone at 1.5 MHz overstated the tail's scaling at 2 MHz by about 13 %.
+     - minor
+     - The tail's tone is at 2 MHz, the load's at 1.5 MHz and VB's at 2.5 MHz, where their ratios are flat. Doubling the three tones moved the ratios by under 0.3 % (tt, schematic).
+     - the noise bench's printed ratios; tests/test_noise_bench.py.
+   * - The 750 nV/sqrt(Hz) aim is out of reach by bias filtering alone: M1, M2 and the two R_B give 848 nV/sqrt(Hz) on the LO-off run at tt (schematic), M1 and M2 mostly 1/f.
+     - minor
+     - None. The row holds 1500 nV/sqrt(Hz); the aim stays listed as missed with its best figure.
+     - row if_noise; if_noise_aim in signoff/pending.
+   * - Supply ripple at 2 MHz reaches the IF pin amplified, +16.8 dB at tt and +17.8 dB at ss_cold with the LO off, through VB (79 mV/V at VB), not through the filtered nodes.
+     - moderate
+     - None yet, and no bench measures it.
+     - supply_rejection in signoff/pending.

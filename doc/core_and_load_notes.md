@@ -1,8 +1,8 @@
 # shm_core and if_load design notes
 
-The core is two nfet_01v8 devices of six 5 um fingers at L = 0.15 um with their sources at VSS and their drains summed into one cascode (nfet_01v8, two 5 um fingers at L = 0.35 um). Each gate takes the LO through 400 fF (cap_mim_m3_1, 14 um square, top plate at the gate), the RF through 100 fF (7 um square), and the servo's VB through R_B (res_high_po, 0.35 x 35 um, 35.8 kohm at tt by a plain ngspice operating point of the resistor at 27 C, as are the other resistor values here). The bottom plates face the driver outputs and the RF pin, which are low-impedance nodes, so their parasitic capacitance loads the driver rather than the gate.
+The core is two nfet_01v8 devices of six 5 um fingers at L = 0.15 um with their sources at VSS and their drains summed into one cascode (nfet_01v8, two 5 um fingers at L = 0.35 um). Each gate takes the LO through 400 fF (cap_mim_m3_1, 14 um square, top plate at the gate), the RF through 100 fF (7 um square), and the servo's VB through R_B (res_high_po, 0.35 x 17.5 um, about 18 kohm at tt). The resistor values here come from plain ngspice operating points of each resistor at 27 C. R_B was 35 kohm until its thermal noise at the gates became the largest source left after the bias filters (note "Noise"). The bottom plates face the driver outputs and the RF pin, which are low-impedance nodes, so their parasitic capacitance loads the driver rather than the gate.
 
-The IF load is a pfet_01v8 mirror with two halves of 16 fingers (2 um at L = 2 um) and a reference of 8 such fingers, fed 20 uA (4 x I_REF) from ptat_ref, so each half carries 40 uA at 27 C. A series pfet switch on half B, driven by MODE through an inverter, turns that half off in the LO range. R_LU and R_LD (res_high_po, 0.35 x 94 um, 94.5 kohm each at tt) form a mid-supply source at IFI and carry no net current there. R_F (0.35 x 8.5 um, 9.4 kohm) leads to the IF pin, where the 0.3 pF load closes the second section. IFI carries no shunt capacitor, so that the first IF pole stays near 7 MHz (design note "IF band tilt").
+The IF load is a pfet_01v8 mirror with two halves of 16 fingers (2 um at L = 2 um) and a reference of 8 such fingers, fed 20 uA (4 x I_REF) from ptat_ref, so each half carries 40 uA at 27 C. The halves' gate PG is the reference's gate through 1 Mohm (res_high_po, 0.35 x 1000 um), with about 8 pF of pfet_01v8 gate capacitance (24 fingers of 10 x 5 um) from PG to VDD, a corner near 20 kHz that keeps the reference's and the resistor's noise out of the IF band. The capacitor also holds PG against the halves' drain-gate coupling from IFI. A series pfet switch on half B, driven by MODE through an inverter, turns that half off in the LO range. R_LU and R_LD (res_high_po, 0.35 x 94 um, 94.5 kohm each at tt) form a mid-supply source at IFI and carry no net current there. R_F (0.35 x 8.5 um, 9.4 kohm) leads to the IF pin, where the 0.3 pF load closes the second section. IFI carries no shunt capacitor, so that the first IF pole stays near 7 MHz (design note "IF band tilt").
 
 ## Operating point with the LO running
 

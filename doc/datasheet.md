@@ -7,8 +7,8 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
                                    |  (R_B from VB)
                          shm_core M1, M2, cascode
                                    | IFI
-        ptat_ref --I_LD--> if_load (PMOS halves, MODE switch, R_LU, R_LD, R_F) --> IF
-           |  I_LO to lo_driver, VCAS to the cascode, I_SV to the servo
+        ptat_ref --I_LD--> if_load (RC-filtered PMOS halves, MODE switch, R_LU, R_LD, R_F) --> IF
+           |  filtered VTAIL to the driver's tail, filtered VCAS to the cascode, I_SV to the servo
         dc_servo: IFI against VREF --> VB     (MODE doubles its gm)
 ```
 
@@ -37,31 +37,50 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
 
 The conversion gain is the IF amplitude at 2 MHz against the RF source's 1 mV peak open-circuit amplitude. Corner figures are the least (min) and greatest (max) over the five CI corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slown_fastp_hot (kit fs: slow NMOS and fast PMOS, 1.7 V, 85 C, resistors low, capacitors high) and ff_hot_high_rc (ff, 1.9 V, 85 C, high). Typical is tt. Mismatch figures come from 20 fixed-seed samples at tt.
 
-Sources. Release run: `signoff run signoff/mixer.toml --release` on commit aab425a, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run, or `make sweep` at tt).
+Sources. Release run: `signoff run signoff/mixer.toml --release` on commit afc3cc4, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run, or `make sweep` at tt on commit 4ed3446, before the bias rework).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, HI | corners | 16.09 (ff_hot) | 19.16 | 19.87 (ss_cold) | dB | release run, extracted core |
-| Conversion gain, HI | mismatch, tt | 17.61 | 19.04 (mean) | 19.82 | dB | release run, extracted core |
-| Conversion gain, LO | corners | 14.21 (ff_hot) | 15.80 | 16.18 (ss_cold) | dB | release run, extracted core |
-| Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.28 | 0.36 (HI) | 0.48 (ff_hot_high_rc, HI) | dB | release run, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 34.5 | 46.4 (mean) | 62.5 | dB | release run, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 61.5 (tt) | 61.5 | 65.9 (ff_hot_high_rc) | dB | release run, extracted core |
-| IF DC less VDD / 2 | corners, both ranges | -3.9 (ff_hot, LO) | -0.5 (HI) | 3.3 (ss_cold, HI) | mV | release run, extracted core |
-| IF DC less VDD / 2, HI | mismatch, tt | -9.3 | 2.5 (mean) | 16.9 | mV | release run, extracted core |
+| Conversion gain, HI | corners | 15.77 (ff_hot) | 18.88 | 19.63 (ss_cold) | dB | release run, extracted core |
+| Conversion gain, HI | mismatch, tt | 18.24 | 18.89 (mean) | 19.70 | dB | release run, extracted core |
+| Conversion gain, LO | corners | 13.91 (ff_hot) | 15.50 | 15.90 (ss_cold) | dB | release run, extracted core |
+| Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.20 | 0.26 (HI) | 0.39 (ff_hot_high_rc, LO) | dB | release run, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 33.8 | 48.0 (mean) | 62.9 | dB | release run, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 61.3 (tt) | 61.3 | 65.7 (ff_hot_high_rc) | dB | release run, extracted core |
+| IF DC less VDD / 2 | corners, both ranges | -3.7 (ff_hot, LO) | -0.3 (HI) | 3.1 (ss_cold, HI) | mV | release run, extracted core |
+| IF DC less VDD / 2, HI | mismatch, tt | -14.0 | -0.9 (mean) | 24.4 | mV | release run, extracted core |
 | Supply current, HI | corners | 217.8 (ss_cold) | 299.6 | 402.2 (ff_hot) | uA | release run, extracted core |
-| Supply current, LO | corners | 189.6 (ss_cold) | 259.8 | 348.1 (ff_hot) | uA | release run, extracted core |
-| LO at the core gates, per gate, HI | corners | 115.5 (ss_cold) | 161.7 | 216.0 (ff_hot) | mV peak | release run, extracted core |
-| LO at the weaker gate, VB and VCAS held | tt, ss_cold, ff_hot | 124.1 (ss_cold) | 163.0 | 194.2 (ff_hot) | mV peak | core run, extracted core |
-| Servo phase margin | corners, both ranges | 66.1 (ff_hot, LO) |  | 72.2 | deg | release run, servo_loop bench |
-| Servo crossover | corners, both ranges | 57 |  | 102 | kHz | release run, servo_loop bench |
-| Reference current I_REF | corners | 3.70 (ss_cold) | 5.02 | 6.69 | uA | release run, startup bench, schematic |
-| Reference settling, 1 us supply ramp | corners | 0.99 |  | 1.01 | us | release run, startup bench, schematic |
-| RF amplitude at 1 dB compression, HI | corners | 107 (ss_cold) | 145 | 208 (ff_hot) | mV peak | model, release run |
-| Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 395 |  | mV peak | model, make sweep on 4ed3446 |
-| Model less transistors, HI gain | corners | +0.09 (ss_cold) | +0.20 | +0.80 (ff_hot) | dB | model bench, release run |
+| Supply current, LO | corners | 189.7 (ss_cold) | 259.8 | 348.2 (ff_hot) | uA | release run, extracted core |
+| LO at the core gates, per gate, HI | corners | 113.1 (ss_cold) | 157.9 | 210.0 (ff_hot) | mV peak | release run, extracted core |
+| LO at the weaker gate, VB held | tt, ss_cold, ff_hot | 116.2 (ss_cold) | 160.0 | 210.8 (ff_hot) | mV peak | core run, extracted core |
+| Servo phase margin, LO off | corners, both ranges | 68.2 (ff_hot, LO) |  | 74.1 | deg | release run, servo_loop bench |
+| Servo crossover, LO off | corners, both ranges | 56 |  | 103 | kHz | release run, servo_loop bench |
+| Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | release run, startup bench, schematic |
+| Reference settling, 1 us supply ramp | corners | 1.00 |  | 1.03 | us | release run, startup bench, schematic |
+| RF amplitude at 1 dB compression, HI | corners | 108 (ss_cold) | 147 | 211 (ff_hot) | mV peak | model, release run |
+| Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 395 |  | mV peak | model, make sweep on 4ed3446, before the bias rework |
+| Model less transistors, HI gain | corners | +0.27 (ss_cold) | +0.35 | +0.85 (ff_hot) | dB | model bench, release run |
+| IF output noise at 2 MHz, HI | corners | 876 (ff_hot) | 950 | 950 (tt) | nV/sqrt(Hz) | noise bench, release run, estimate |
+| Noise figure, double sideband, HI | corners | 24.2 (ss_cold) | 25.6 | 28.0 (ff_hot) | dB | noise bench and mixer bench, release run, estimate |
+| Noise figure, single sideband, HI | corners | 27.2 (ss_cold) | 28.6 | 31.0 (ff_hot) | dB | as above |
 
 The supply-current rows of the specification apply at tt, where the HI range draws 299.6 uA against 400 uA. At ff_hot the PTAT currents are about 1.36 times larger and the HI range draws 402 uA.
+
+The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. A lighter load needs its own capacitance at the IF pin.
+
+## Noise
+
+The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench takes every device's noise at the IF pin from a `.noise` run at the LO-off operating point, and counts the sources that act through the LO tail's gate, the IF node's load current and VB through their transfer with the LO running, measured with small injected tones. The rest keep their LO-off value, and the core pair's noise near the LO harmonics, which the LO folds into the IF, is not counted (note "Noise"). The noise figure takes that density and the mixer bench's HI gain at the same corner of the release run, against a 1 kohm source at 290 K. The double-sideband figure counts the source's noise in the RF and the image sideband; the single-sideband figure is 3 dB more.
+
+| Corner | IF noise (nV/sqrt(Hz)) | HI gain (dB) | NF, DSB (dB) | NF, SSB (dB) |
+|---|---|---|---|---|
+| tt | 950 | 18.88 | 25.6 | 28.6 |
+| ss_cold | 880 | 19.63 | 24.2 | 27.2 |
+| ff_hot | 876 | 15.77 | 28.0 | 31.0 |
+| slown_fastp_hot | 921 | 18.19 | 26.0 | 29.1 |
+| ff_hot_high_rc | 928 | 16.48 | 27.8 | 30.8 |
+
+The largest sources at tt are the two R_B (434 nV/sqrt(Hz) each at the IF pin), the two core devices (393 each, mostly their 1/f noise at L = 0.15 um), the LO tail's own fingers (345 counted with the LO running) and R_X. The bias filters have a 20 kHz corner, so the reference's noise stays out of the IF band, and after a 1 us supply ramp the filtered gates settle within 1 mV in 47 to 61 us (VTAIL) and 63 to 83 us (VCAS) over the CI corners (startup bench, release run).
 
 ## Operating modes
 
@@ -89,11 +108,11 @@ Power-up at ss_cold is slow because VB starts at 0 V and the servo's OTA raises 
 
 ## Model
 
-model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.09 to 0.80 dB above the extracted-core transistors in the HI range over the CI corners (release run). `make sweep` records its gain against LO amplitude, compression, two-tone products and spurious responses at tt (note "Model sweeps at tt").
+model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.27 to 0.85 dB above the extracted-core transistors in the HI range over the CI corners (release run). `make sweep` records its gain against LO amplitude, compression, two-tone products and spurious responses at tt (note "Model sweeps at tt"); that record and its plots were made on commit 4ed3446, before the bias rework, which lowered R_B and with it the gain at tt by about 0.3 dB.
 
 ## Layout
 
-mixer_core (lo_driver, shm_core and if_load) is drawn with the kit's device generators and covers 10086 um2. ptat_ref and dc_servo are not drawn yet. The core passes DRC in KLayout and Magic and matches its schematic in netgen (core run).
+mixer_core (lo_driver, shm_core and if_load) is drawn with the kit's device generators and covers 10087 um2. ptat_ref and dc_servo are not drawn yet. The core passes DRC in KLayout and Magic and matches its schematic in netgen (core run).
 
 ## Plots
 

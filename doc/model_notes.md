@@ -25,9 +25,10 @@ The LO amplitude per gate, the common-mode 866 MHz (amplitude and phase against 
 
 ## Model bench
 
-The model bench is one command bench, measure/model_bench.py, with the cells ptat_ref, dc_servo and mixer_core (extracted core). At each corner it writes three decks from benches/model/ into its run folder and runs them with the header and netlist that signoff gives:
+The model bench is one command bench, measure/model_bench.py, with the cells ptat_ref, dc_servo and mixer_core (extracted core). At each corner it writes four decks from benches/model/ into its run folder and runs them with the header and netlist that signoff gives:
 
-- blocks.sp holds VB and IFI with sources (IFI at mid-supply) on the drawn core with its driver, load, servo input and bias. The load current with the core off is I_tot. Two biases 60 mV apart put VB near I_tot with the LO running, and two more 5 mV either side of it give n as the local log slope. A 1 us window at I_tot with 1 mV RF gives the LO and its phase at each gate, the common-mode 866 MHz and k_RF. A 10 mV probe at 2 MHz on IFI with the RF off gives the admittance at IFI and the transfer to the IF pin, and so R_IF and C_IF.
+- bias.sp holds VB and IFI with sources (IFI at mid-supply) on the drawn core with its driver, load, servo input and bias. The load current with the core off is I_tot. Two biases 60 mV apart put VB near I_tot with the LO running, and two more 5 mV either side of it give n as the local log slope and the bias for I_tot. The noise bench starts its LO-running run from this deck's results too.
+- blocks.sp holds VB at that bias in the same circuit. A 1 us window with 1 mV RF gives the LO and its phase at each gate, the common-mode 866 MHz and k_RF. A 10 mV probe at 2 MHz on IFI with the RF off gives the admittance at IFI and the transfer to the IF pin, and so R_IF and C_IF.
 - pair_offset.sp drives each gate alone with the LO off and gives dVt from the two currents and the local slope.
 - mixer_warm.sp is the whole transistor mixer in the HI range with VB, the compensation node, IFI and the driver outputs started at the values of the block run. The servo settles within 6 us instead of the mixer bench's 18 us, and the 2 us window after it goes through the mixer bench's post-processing, drift check included.
 
@@ -35,17 +36,19 @@ It then compiles the model with OpenVAF, runs it at 1 mV RF and searches the 1 d
 
 ## Agreement
 
-Model bench at the five CI corners, extracted core (ptat_ref and dc_servo schematic), in `signoff run signoff/mixer.toml --release` on commit aab425a:
+Model bench at the five CI corners, extracted core (ptat_ref and dc_servo schematic), in `signoff run signoff/mixer.toml --release` on commit afc3cc4, after the bias rework:
 
 | Corner | n | I_tot, uA | LO per gate, mV | cm 866 MHz, mV | R_IF, kohm | C_IF, fF | model, dB | transistors, dB | error, dB | P1dB (model), mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.52 | 79.7 | 163.5 | 9.9 | 42.9 | 576 | 19.35 | 19.16 | +0.20 | 145 |
-| ss_cold | 2.49 | 56.5 | 116.7 | 10.8 | 47.9 | 555 | 19.96 | 19.87 | +0.09 | 107 |
-| ff_hot | 2.87 | 108.3 | 218.3 | 9.9 | 36.0 | 623 | 16.88 | 16.08 | +0.80 | 208 |
-| slown_fastp_hot | 2.50 | 106.4 | 193.2 | 9.5 | 35.9 | 607 | 18.79 | 18.51 | +0.28 | 173 |
-| ff_hot_high_rc | 2.62 | 81.0 | 158.0 | 8.9 | 48.4 | 630 | 16.89 | 16.64 | +0.25 | 169 |
+| tt | 2.51 | 79.7 | 159.8 | 9.8 | 42.3 | 500 | 19.23 | 18.88 | +0.35 | 147 |
+| ss_cold | 2.48 | 56.5 | 114.5 | 11.1 | 47.3 | 494 | 19.90 | 19.63 | +0.27 | 108 |
+| ff_hot | 2.85 | 108.3 | 212.5 | 9.3 | 35.2 | 528 | 16.63 | 15.77 | +0.85 | 211 |
+| slown_fastp_hot | 2.49 | 106.4 | 189.0 | 9.3 | 35.2 | 523 | 18.54 | 18.19 | +0.35 | 175 |
+| ff_hot_high_rc | 2.61 | 81.0 | 155.5 | 8.9 | 47.6 | 529 | 16.84 | 16.48 | +0.36 | 171 |
 
-The transistor gains agree with the mixer bench's in the CI run of fdf16a2 within 0.02 dB. The model reads high at every corner and meets model_agreement (1 dB), and the 0.5 dB aim is missed at ff_hot. Two effects add. The exponential law overstates the pair's second harmonic once the LO crest reaches moderate inversion, which is worst at ff_hot with 218 mV per gate. The block run also holds IFI with an ideal source, and at tt the same core with IFI free (VB held) gives 0.18 dB less than the held-IFI figures predict (extracted core, a plain ngspice run of the block deck with IFI left free, not kept), which we put down to the 433 and 866 MHz ripple on IFI that the source shorts. The model is less exact at a low LO. In a copy with the driver's reference mirror at half its width (84 mV per gate at tt) it read 1.6 dB above the transistors (signoff sim of the model bench at tt in the patched copy, extracted core, with the 100 kHz hold of the list below).
+C_IF is about 75 fF smaller than before the rework (576 fF at tt on commit aab425a), because the halves' gate is now held by its filter capacitor, and their drain-gate coupling no longer comes back to IFI through the mirror. The error grew by 0.05 to 0.18 dB at every corner, and 0.15 dB of the 1 dB limit is left at ff_hot.
+
+The transistor gains agree with the mixer bench's in the same run within 0.002 dB. The model reads high at every corner and meets model_agreement (1 dB), and the 0.5 dB aim is missed at ff_hot. Two effects add. The exponential law overstates the pair's second harmonic once the LO crest reaches moderate inversion, which is worst at ff_hot with 213 mV per gate. The block run also holds IFI with an ideal source, and at tt the same core with IFI free (VB held) gives 0.18 dB less than the held-IFI figures predict (extracted core, a plain ngspice run of the block deck with IFI left free, not kept), which we put down to the 433 and 866 MHz ripple on IFI that the source shorts. The model is less exact at a low LO. In a copy with the driver's reference mirror at half its width (84 mV per gate at tt) it read 1.6 dB above the transistors (signoff sim of the model bench at tt in the patched copy, extracted core, with the 100 kHz hold of the list below).
 
 ## Attempts that were dropped
 
