@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from mixer_post import analysis_seconds  # noqa: E402
 from model_bench import BIAS_FIGURES, BenchError, bias_point, printed, run_spice, write_deck  # noqa: E402
 from spectrum import WaveformError, check_window, phasor, read_wrdata  # noqa: E402
 
@@ -335,13 +336,6 @@ def write_noise_deck(template, folder, tokens):
     return write_deck(template, folder, tokens, DECKS)
 
 
-def analysis_seconds(log, deck):
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
-    if not found:
-        raise BenchError(f"{deck} gives no analysis time")
-    return float(found[-1])
-
-
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -381,7 +375,7 @@ def main():
     cpu = child_seconds()
     log = run_spice(write_noise_deck("lo_off.sp", folder, tokens), folder)
     cpu_lo_off = child_seconds() - cpu
-    lo_off_seconds = analysis_seconds(log, "lo_off.sp")
+    lo_off_seconds = analysis_seconds(log)
     resting = ac_transfers(log)
     _, instances = read_noise(folder / "lo_off_noise.txt")
     devices = contributions(instances, names)
@@ -408,7 +402,7 @@ def main():
     cpu = child_seconds()
     log = run_spice(write_noise_deck("lo_running.sp", folder, run_tokens), folder)
     cpu_lo_running = child_seconds() - cpu
-    lo_running_seconds = analysis_seconds(log, "lo_running.sp")
+    lo_running_seconds = analysis_seconds(log)
     window = read_wrdata(folder / "lo_running.txt", ["time", "if"])
     running = tone_transfers(window["time"], window["if"], amplitudes)
 

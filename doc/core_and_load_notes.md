@@ -6,23 +6,23 @@ The IF load is a pfet_01v8 mirror with two halves of 16 fingers (2 um at L = 2 u
 
 ## Operating point with the LO running
 
-The shm_core bench holds IFI at VDD/2, drives the core with the real LO driver and bias, and sets VB so that the mean core current equals the PMOS current. The table comes from `signoff sim signoff/mixer.toml shm_core` at the CI corners, on the schematic blocks (the bench instantiates the leaf cells), at the commit that added this table.
+The shm_core bench holds IFI at VDD/2, drives the core with the real LO driver and bias, and sets VB so that the mean core current equals the PMOS current. The table comes from `signoff sim signoff/mixer.toml shm_core` at the CI corners on commit afc3cc4, on the schematic blocks (the bench instantiates the leaf cells), with R_B at 17.5 kohm and the filtered bias.
 
 | Figure | tt | ss_cold | ff_hot | slown_fastp_hot |
 |---|---|---|---|---|
 | I_tot, PMOS current (uA) | 79.7 | 56.5 | 108.3 | 106.4 |
-| VB for I_tot with the LO running (V) | 0.588 | 0.680 | 0.500 | 0.589 |
-| LO at the gate (mV) | 159.0 | 112.8 | 212.9 | 189.2 |
-| k_RF | 0.399 | 0.418 | 0.376 | 0.403 |
-| g_mix (mS) | 0.500 | 0.462 | 0.433 | 0.551 |
-| large-signal slope n | 2.59 | 2.37 | 3.21 | 2.67 |
-| crest inversion coefficient | 1.43 | 1.32 | 2.46 | 1.38 |
-| R_IF without the LO (kohm) | 45.3 | 49.4 | 38.9 | 38.7 |
-| R_IF with the LO running (kohm) | 42.4 | 47.2 | 35.7 | 35.6 |
+| VB for I_tot with the LO running (V) | 0.591 | 0.681 | 0.505 | 0.593 |
+| LO at the gate (mV) | 155.3 | 110.5 | 207.2 | 185.0 |
+| k_RF | 0.393 | 0.413 | 0.371 | 0.396 |
+| g_mix (mS) | 0.494 | 0.456 | 0.428 | 0.544 |
+| large-signal slope n | 2.56 | 2.35 | 3.15 | 2.63 |
+| crest inversion coefficient | 1.39 | 1.30 | 2.41 | 1.35 |
+| R_IF without the LO (kohm) | 44.9 | 49.0 | 38.4 | 38.3 |
+| R_IF with the LO running (kohm) | 42.4 | 47.2 | 35.7 | 35.5 |
 | PMOS half over reference (half_ratio) | 1.992 | 1.990 | 1.994 | 1.991 |
 | range switch drop, HI, LO off (mV) | 141 | 290 | 80 | 103 |
 
-- The large-signal slope n is I_tot / (V_T dI_mean/dV_B) from two runs 60 mV apart. It is 2.4 to 3.2, against about 1.3 for the subthreshold slope, which is why g_mix is about a third of the exponential-law value.
+- The large-signal slope n is I_tot / (V_T dI_mean/dV_B) from two runs 60 mV apart. It is 2.35 to 3.15, against about 1.3 for the subthreshold slope, which is why g_mix is about a third of the exponential-law value.
 - The crest inversion coefficient takes I_spec where gm n V_T / I has fallen to 0.618 on a DC sweep of the pair, and compares the peak of the summed drain current with one device's I_spec. At ff_hot the crest reaches moderate inversion.
 - R_IF with the LO running comes from a 10 mV, 2 MHz tone on IFI with the RF off. The L = 0.35 um cascode keeps the core's share small. With an L = 0.15 um cascode R_IF at ff_hot was about 30 kohm (design note "Cascode length at ff_hot").
 - The range switch (four 2 um fingers at L = 0.15 um) drops 80 to 290 mV in HI. At ss_cold it runs saturated, as a cascode of half B, which still leaves half B about 0.55 V of source-drain voltage.

@@ -28,7 +28,7 @@ R_X's thermal noise reaches the gates through R_B, and VB sits inside the loop, 
 
 ## Loop gain with the LO running
 
-The servo_loop bench breaks the loop at VB on the LO-off operating point. There the pair's transconductance is I_tot/(n V_T) with the subthreshold slope (n near 1.4), while with the LO running the mean core current moves with VB by I_tot/(n V_T) with the large-signal slope n of 2.3 to 2.8 (model bench, n). The loop gain with the LO running is therefore about 1.7 to 2 times lower than the bench prints. Below the OTA's mirror pole the loop falls at 20 dB per decade, so the operating crossover is lower by about that factor and its phase margin is higher: the printed crossover is an upper bound and the printed margin the conservative one.
+The servo_loop bench breaks the loop at VB on the LO-off operating point. There the pair's transconductance is I_tot/(n V_T) with the subthreshold slope (n near 1.4), while with the LO running the mean core current moves with VB by I_tot/(n V_T) with the large-signal slope n of 2.5 to 2.9 (model bench, n, release run of afc3cc4). The loop gain with the LO running is therefore about 1.7 to 2 times lower than the bench prints. Below the OTA's mirror pole the loop falls at 20 dB per decade, so the operating crossover is lower by about that factor and its phase margin is higher: the printed crossover is an upper bound and the printed margin the conservative one.
 
 ## Slew assist
 
