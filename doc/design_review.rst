@@ -203,3 +203,7 @@ The released design was read as netlists, benches and records, with ``.noise`` a
      - moderate
      - None yet, and no bench measures it.
      - supply_rejection in signoff/pending.
+   * - Building the quiet bias: the change to the HI range takes 10.2 to 15.2 us, against 7.0 to 14.0 us before, and twice as long at ff_hot (14.5 against 7.0 us, make recovery on afc3cc4, extracted core). The range switch kicks PG by about 4.5 mV, and the kick now decays with the gate filter's 8 us.
+     - minor
+     - None; no limit applies. The bypass that power-down needs for its filters could also act at a MODE change.
+     - the recovery bench at every CI corner (make recovery).

@@ -27,7 +27,7 @@ menhalflo-mixer is a sub-harmonic downconversion mixer IP for an 868 MHz low-pow
                      +----------------------+
 ```
 
-The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias, with its loop crossover at 56 to 103 kHz over the CI corners with the LO off (lower with the LO running), well below the IF. An RC section at the servo's output keeps the loop's residue out of the IF band, MODE doubles the servo's transconductance in the LO range, where the core gain is halved, and a slew assist that is off near balance pulls VB down after the LO starts. IF settled within 20 mV of mid-supply 3.7 to 11.6 us after the LO starts over the CI corners before the bias rework below (recovery bench, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit.
+The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias, with its loop crossover at 56 to 103 kHz over the CI corners with the LO off (lower with the LO running), well below the IF. An RC section at the servo's output keeps the loop's residue out of the IF band, MODE doubles the servo's transconductance in the LO range, where the core gain is halved, and a slew assist that is off near balance pulls VB down after the LO starts. IF settles within 20 mV of mid-supply 3.8 to 12.2 us after the LO starts over the CI corners (recovery bench on commit afc3cc4, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit.
 
 Every bias mirror whose output current flows in the signal path takes its gate through an RC filter with its corner near 20 kHz: the LO tail (its reference diode sits in ptat_ref, which hands the filtered gate voltage VTAIL to the driver), the load halves and the cascode gate. With a smaller R_X in the servo's output filter and a smaller R_B, the IF output noise at 2 MHz fell from 6.75 uV/sqrt(Hz) to 0.88 to 0.95 uV/sqrt(Hz), a double-sideband noise figure of 24 to 28 dB against the 1 kohm source (release run of commit afc3cc4, extracted core, an estimate). The noise bench estimates it from a LO-off `.noise` run with the main bias paths counted through their transfer with the LO running (note "Noise").
 
@@ -65,7 +65,7 @@ The tightest rows are the model's agreement at ff_hot, 0.15 dB inside its limit 
 
 The reference current is now read as a quarter of the load's reference current I_LD, because the LO tail's reference diode sits inside ptat_ref, so the startup figures are not those of the I_LO branch that earlier runs read.
 
-Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run; they predate the bias rework. The layout and its extraction are in the note "mixer_core layout", the model's records in the note "Model sweeps at tt", and the noise estimate in the note "Noise". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
+Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run; recovery and power-up were run again after the bias rework, the crossings and the LO-range mismatch run were not. The layout and its extraction are in the note "mixer_core layout", the model's records in the note "Model sweeps at tt", and the noise estimate in the note "Noise". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
 
 ## Commands
 

@@ -78,17 +78,17 @@ The LO feedthrough in the LO range is 39.6 dB below the per-gate LO in the worst
 
 ## Recovery
 
-`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges, at the commit that added this note (signoff sim, extracted core). Settled means that the IF pin stays within 20 mV of mid-supply from then to the end of the segment. The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us; a figure of 100 means it had not settled.
+`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges on commit afc3cc4, after the bias rework (signoff sim, extracted core, 240 min of CPU). Settled means that the IF pin stays within 20 mV of mid-supply from then to the end of the segment. The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us; a figure of 100 means it had not settled. The figures before the rework (commit fdf16a2) follow in brackets.
 
 | Corner | LO start, HI (us) | LO start, LO (us) | MODE to LO (us) | MODE to HI (us) | Power-up, HI (us) | Power-up, LO (us) |
 |---|---|---|---|---|---|---|
-| tt | 3.8 | 3.7 | 3.5 | 11.5 | 62.3 | 49.7 |
-| ss_cold | 6.6 | 5.2 | 4.3 | 14.0 | over 100 | 98.7 |
-| ff_hot | 8.5 | 5.6 | 5.0 | 7.0 | 36.3 | 27.7 |
-| slown_fastp_hot | 6.4 | 5.8 | 4.9 | 10.5 | 51.1 | 39.6 |
-| ff_hot_high_rc | 11.6 | 8.1 | 7.9 | 11.7 | 57.6 | 45.6 |
+| tt | 4.1 (3.8) | 3.8 (3.7) | 3.5 (3.5) | 13.2 (11.5) | 67.8 (62.3) | 54.3 (49.7) |
+| ss_cold | 6.9 (6.6) | 5.3 (5.2) | 5.6 (4.3) | 15.2 (14.0) | over 100 (over 100) | over 100 (98.7) |
+| ff_hot | 8.8 (8.5) | 5.8 (5.6) | 5.0 (5.0) | 14.5 (7.0) | 53.4 (36.3) | 43.9 (27.7) |
+| slown_fastp_hot | 6.3 (6.4) | 5.8 (5.8) | 4.7 (4.9) | 10.2 (10.5) | 63.3 (51.1) | 46.7 (39.6) |
+| ff_hot_high_rc | 12.2 (11.6) | 8.6 (8.1) | 7.8 (7.9) | 11.8 (11.7) | 75.2 (57.6) | 57.5 (45.6) |
 
-- The LO start, which the mixer bench depends on, settles in 3.7 to 11.6 us, slowest with fast devices, hot, at 1.9 V with resistors and capacitors high.
-- The change to the LO range also uses the assist and settles in 3.5 to 7.9 us. The change to the HI range sends IF toward VDD, where no assist acts, and takes up to 14.0 us (ss_cold).
-- Power-up takes 28 to 99 us, and more than 100 us at ss_cold in the HI range, because VB starts at 0 V and the OTA raises it at about 6 mV/us there (ota bench). This stands in signoff/pending. An up assist that read the OTA's mirror node was tried and removed (design review).
-- Every segment ended within 5.2 mV of mid-supply.
+- The LO start, which the mixer bench depends on, settles in 3.8 to 12.2 us, slowest with fast devices, hot, at 1.9 V with resistors and capacitors high. C_C was cut to 18 plates so that C_X, which hangs on VBO at the loop's frequencies, leaves the loop as fast as before (design note "Servo filter capacitance in the loop").
+- The change to the LO range uses the assist and settles in 3.5 to 7.8 us. The change to the HI range sends IF toward VDD, where no assist acts, and takes 10.2 to 15.2 us, up to twice as long as before at ff_hot. A MODE change kicks the load halves' gate PG by about 4.5 mV through the range switch (review run of the changed circuit, if_load alone), and the kick now decays with the gate filter's 8 us time constant, so the load current settles with it; the servo follows that tail.
+- Power-up takes 44 to 75 us, and more than 100 us at ss_cold in both ranges. VB starts at 0 V and the OTA raises it at about 6 mV/us there (ota bench), and the 8 us filters on VTAIL, PG and VCAS add about 10 to 20 us at the other corners. This stands in signoff/pending; the wake-up from power-down will need VB preset or lifted and the filters bypassed.
+- Every segment ended within 7.6 mV of mid-supply.

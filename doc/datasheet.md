@@ -93,18 +93,18 @@ MODE is static. A change of range steps the PMOS current by half, IF moves towar
 
 ## Recovery
 
-`make recovery` at the five CI corners, extracted core, outside CI (note "Corners, crossings and recovery"). Settled means that IF stays within 20 mV of mid-supply from then on.
+`make recovery` at the five CI corners on commit afc3cc4, extracted core, outside CI (note "Corners, crossings and recovery"). Settled means that IF stays within 20 mV of mid-supply from then on.
 
 | Event | Fastest | Slowest | Where slowest |
 |---|---|---|---|
-| LO start, HI | 3.8 us | 11.6 us | ff_hot_high_rc |
-| LO start, LO | 3.7 us | 8.1 us | ff_hot_high_rc |
-| MODE to LO | 3.5 us | 7.9 us | ff_hot_high_rc |
-| MODE to HI | 7.0 us | 14.0 us | ss_cold |
-| Power-up (1 us supply ramp, LO running), HI | 36.3 us | over 100 us | ss_cold |
-| Power-up, LO | 27.7 us | 98.7 us | ss_cold |
+| LO start, HI | 4.1 us | 12.2 us | ff_hot_high_rc |
+| LO start, LO | 3.8 us | 8.6 us | ff_hot_high_rc |
+| MODE to LO | 3.5 us | 7.8 us | ff_hot_high_rc |
+| MODE to HI | 10.2 us | 15.2 us | ss_cold |
+| Power-up (1 us supply ramp, LO running), HI | 53.4 us | over 100 us | ss_cold |
+| Power-up, LO | 43.9 us | over 100 us | ss_cold |
 
-Power-up at ss_cold is slow because VB starts at 0 V and the servo's OTA raises it at about 6 mV/us there. No specification limit applies, and the figure stands in signoff/pending.
+Power-up at ss_cold is slow because VB starts at 0 V and the servo's OTA raises it at about 6 mV/us there, and the bias filters add 10 to 20 us elsewhere. No specification limit applies, and the figure stands in signoff/pending.
 
 ## Model
 
