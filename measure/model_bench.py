@@ -90,9 +90,7 @@ BIAS_FIGURES = ["itot", "vt", "n_slope", "vb_start", "ldp_mean", "ldn_mean"]
 def bias_point(folder, tokens):
     """The held bias at which the mean core current is I_tot with the LO running, and the driver's
     mean outputs there. Returns the run's log."""
-    log = run_spice(write_deck("bias.sp", folder, tokens), folder)
-    printed(log, BIAS_FIGURES)
-    return log
+    return run_spice(write_deck("bias.sp", folder, tokens), folder)
 
 
 def block_parameters(folder, tokens):
