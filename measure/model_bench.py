@@ -250,15 +250,18 @@ def compression_point(folder, parameters, vdd, temp, small_gain_db):
 
 
 # TRANSISTORS
+def warm_start(parameters, vdd):
+    """Deck tokens that start the whole mixer at the held bias of the block run, IFI at mid-supply."""
+    return {
+        "VB_START": f"{parameters['vb_start']:.6f}",
+        "MID": f"{vdd / 2:.6f}",
+        "LDP_START": f"{parameters['ldp_mean']:.6f}",
+        "LDN_START": f"{parameters['ldn_mean']:.6f}",
+    }
+
+
 def transistor_gain_db(folder, tokens, parameters, vdd):
-    run_tokens = dict(
-        tokens,
-        VB_START=f"{parameters['vb_start']:.6f}",
-        MID=f"{vdd / 2:.6f}",
-        LDP_START=f"{parameters['ldp_mean']:.6f}",
-        LDN_START=f"{parameters['ldn_mean']:.6f}",
-    )
-    log = run_spice(write_deck("mixer_warm.sp", folder, run_tokens), folder)
+    log = run_spice(write_deck("mixer_warm.sp", folder, dict(tokens, **warm_start(parameters, vdd))), folder)
     data = read_wrdata(folder / "window.txt", ["time", "if", "gate1", "gate2", "supply"])
     figures = mixer_figures(data["time"], data["if"], data["gate1"], data["gate2"], data["supply"], vdd)
     seconds = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)

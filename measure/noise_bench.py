@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from mixer_post import analysis_seconds  # noqa: E402
-from model_bench import BIAS_FIGURES, BenchError, bias_point, printed, run_spice, write_deck  # noqa: E402
+from model_bench import BIAS_FIGURES, BenchError, bias_point, printed, run_spice, warm_start, write_deck  # noqa: E402
 from spectrum import WaveformError, check_window, phasor, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -383,7 +383,7 @@ def main():
     # BIAS FROM THE MODEL BENCH'S BLOCK RUN
     cpu = child_seconds()
     parameters = printed(bias_point(folder, tokens), BIAS_FIGURES)
-    cpu_blocks = child_seconds() - cpu
+    cpu_bias = child_seconds() - cpu
 
     # LO RUNNING
     amplitudes = {path: INJECTIONS[path][2] * arguments.tone_scale for path in PATHS}
@@ -392,10 +392,7 @@ def main():
         TAIL_AMP=f"{amplitudes['tail']:.6g}",
         LOAD_AMP=f"{amplitudes['load']:.6g}",
         VB_AMP=f"{amplitudes['vb']:.6g}",
-        VB_START=f"{parameters['vb_start']:.6f}",
-        MID=f"{vdd / 2:.6f}",
-        LDP_START=f"{parameters['ldp_mean']:.6f}",
-        LDN_START=f"{parameters['ldn_mean']:.6f}",
+        **warm_start(parameters, vdd),
         START=f"{SETTLE:.9g}",
         STOP=f"{SETTLE + WINDOW:.9g}",
     )
@@ -448,7 +445,7 @@ def main():
             "lo_off_analysis_s": lo_off_seconds,
             "lo_running_analysis_s": lo_running_seconds,
             "lo_off_cpu_s": cpu_lo_off,
-            "bias_cpu_s": cpu_blocks,
+            "bias_cpu_s": cpu_bias,
             "lo_running_cpu_s": cpu_lo_running,
         }
     )
