@@ -18,8 +18,8 @@ HI_VALUE := $(hi_$(MODE))
 .PHONY: help mode typ corners mc blocks noise noise-figure crossings recovery draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
 
 help:
-	@echo "make typ MODE=HI|LO   whole mixer at typical (about 3 minutes of CPU)"
-	@echo "make corners          whole mixer and IF response at the CI corners, both ranges"
+	@echo "make typ MODE=HI|LO   whole mixer at typical (about 2 minutes of CPU)"
+	@echo "make corners          whole mixer with its IF response at the CI corners, both ranges"
 	@echo "make mc MODE=HI|LO    whole mixer over 20 fixed-seed mismatch samples at typical"
 	@echo "make blocks           block benches at typical"
 	@echo "make noise            noise bench at the CI corners, HI range (about 1 minute of CPU each)"
@@ -44,7 +44,7 @@ typ: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 0 --out build/sim/typ_$(MODE)
 
 corners: extract
-	$(SIGNOFF) sim $(CONFIG) mixer if_response --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=0,1 --samples 0 --out build/sim/corners
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=0,1 --samples 0 --out build/sim/corners
 
 mc: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 20 --out build/sim/mc_$(MODE)
@@ -68,7 +68,7 @@ noise-figure:
 crossings: extract
 	-$(SIGNOFF) sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) --at ramp_us=1 --out build/sim/crossings/startup
 	-$(SIGNOFF) sim $(CROSSINGS) ota lo_driver shm_core --corner $(CROSSING_CORNERS) --out build/sim/crossings/blocks
-	-$(SIGNOFF) sim $(CROSSINGS) servo_loop mixer if_response --corner $(CROSSING_CORNERS) --at hi=0,1 --samples 0 --out build/sim/crossings/mixer
+	-$(SIGNOFF) sim $(CROSSINGS) servo_loop mixer --corner $(CROSSING_CORNERS) --at hi=0,1 --samples 0 --out build/sim/crossings/mixer
 
 $(LAYOUT): layout/mixer_core.tcl
 	mkdir -p build/layout

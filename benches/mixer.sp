@@ -1,4 +1,4 @@
-menhalflo-mixer whole-circuit transient, one range
+menhalflo-mixer whole-circuit transient, one range, three RF tones for IF offsets of 1.5, 2 and 2.5 MHz
 
 .include circuits/menhalflo_mixer.spice
 .include benches/mixer_dut.inc
@@ -8,8 +8,10 @@ Vdd VDD 0 {vdd}
 Vmode MODEDRIVE 0 {hi*vdd}
 Rmode MODEDRIVE MODE 1k
 
-* RF FROM THE LNA'S 1 KOHM
-Vrf RFOPEN 0 SIN(0 1m 868e6)
+* THREE RF TONES OF 1 MV FROM THE LNA'S 1 KOHM
+Vrf1 RF1 0 SIN(0 1m 867.5e6)
+Vrf2 RF2 RF1 SIN(0 1m 868e6)
+Vrf3 RFOPEN RF2 SIN(0 1m 868.5e6)
 Rrf RFOPEN RF 1k
 
 .save v(if) v(xdut.g1) v(xdut.g2) i(vdd)
@@ -17,9 +19,10 @@ Rrf RFOPEN RF 1k
 .save @m.xdut.xref.xmsv.msky130_fd_pr__nfet_01v8[id] v(xdut.vb)
 
 .control
-* The servo settles for 18 us after the LO starts, and only the 2 us window after it is kept.
+* The servo settles for 10 us after the LO starts, and only the 4 us window after it is kept, so
+* that each half of the drift check holds whole periods of the 0.5 MHz tone spacing.
 * The 100 ps ceiling moves the gain by 0.04 dB against 60 ps (tt, HI).
-tran 25p 20u 18u 100p
+tran 25p 14u 10u 100p
 rusage time
 
 * PTAT REFERENCE OUTPUTS AND CORE BIAS

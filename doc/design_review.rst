@@ -84,7 +84,7 @@ The landed circuit was read as netlists and waveforms and run on the schematic a
    * - The first IF pole is near 2.5 to 3.5 MHz. HI gain at IF 1.5, 2 and 2.5 MHz is 20.1, 19.1 and 18.3 dB at tt, a tilt of 1.8 dB.
      - serious
      - No C_S or C_F, R_F of 9.4 kohm, R_LU and R_LD of 94 kohm, a 10 um cascode. The DC servo's residual loop gain at the IF, which lags by up to 180 degrees there, added 0.2 dB of tilt. R_B went to 35 kohm (17.5 kohm since the noise rework below), an RC section at the OTA output puts a pole near 400 kHz in the loop, and the HI-range loop crossover is lower (design note "IF band tilt").
-     - the if_response bench and project row if_flatness in both ranges at every CI corner, and in make crossings.
+     - the mixer bench's three RF tones and project row if_flatness in both ranges at every CI corner, and in make crossings.
    * - Bare make runs the 15-minute recovery target.
      - minor
      - The first target prints the targets and their CPU times.

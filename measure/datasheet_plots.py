@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model_bench import printed  # noqa: E402
-from spectrum import F_IF, F_LO, IF_OFFSETS, RF_AMPLITUDE, check_window, read_wrdata  # noqa: E402
+from spectrum import F_IF, F_LO, IF_OFFSETS, OFFSET_GRID, OFFSET_WINDOW, RF_AMPLITUDE, check_window, offset_name, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "slown_fastp_hot", "ff_hot_high_rc"]
 
@@ -23,7 +23,7 @@ def if_spectrum(window, path):
     """Spectrum of the IF output over the mixer bench's window, whose tones lie on its bins."""
     data = read_wrdata(window, ["time", "if"])
     time, v_if = data["time"], data["if"]
-    check_window(time)
+    check_window(time, OFFSET_WINDOW, OFFSET_GRID)
     samples = v_if[:-1] - np.mean(v_if[:-1])
     spectrum = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
     frequency = np.fft.rfftfreq(len(samples), time[1] - time[0])
@@ -47,14 +47,14 @@ def if_spectrum(window, path):
 
 
 def if_response(spec, path):
-    """Gain at the three IF offsets from every if_response run."""
+    """Gain at the three IF offsets from every mixer run without mismatch."""
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
     offsets = np.array(IF_OFFSETS) / 1e6
     for index, corner in enumerate(CORNERS):
         for hi, style in ((1, "-"), (0, "--")):
-            folder = spec / "if_response" / f"{corner}_hi_{hi}"
-            names = [f"gain_{offset / 1e6:.1f}".replace(".", "m") + "_db" for offset in IF_OFFSETS]
+            folder = spec / "mixer" / f"{corner}_hi_{hi}"
+            names = [offset_name(offset) for offset in IF_OFFSETS]
             figures = printed((folder / "post.log").read_text(), names)
             label = corner if hi else None
             axes.plot(offsets, [figures[name] for name in names], style, marker="o", color=f"C{index}", label=label)

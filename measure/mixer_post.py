@@ -4,12 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spectrum import WaveformError, if_response_figures, mixer_figures, read_wrdata  # noqa: E402
+from spectrum import WaveformError, read_wrdata, three_tone_figures  # noqa: E402
 
-BENCHES = {
-    "mixer": ["time", "if", "gate1", "gate2", "supply"],
-    "if_response": ["time", "if"],
-}
+COLUMNS = ["time", "if", "gate1", "gate2", "supply"]
 
 
 def analysis_seconds(log):
@@ -19,21 +16,15 @@ def analysis_seconds(log):
     return float(found[-1])
 
 
-def figures_of(bench, folder, vdd):
-    if bench not in BENCHES:
-        raise KeyError(f"no post-processing for bench {bench!r}")
-    data = read_wrdata(folder / "window.txt", BENCHES[bench])
-    if bench == "mixer":
-        figures = mixer_figures(data["time"], data["if"], data["gate1"], data["gate2"], data["supply"], vdd)
-    else:
-        figures = if_response_figures(data["time"], data["if"])
+def figures_of(folder, vdd):
+    data = read_wrdata(folder / "window.txt", COLUMNS)
+    figures = three_tone_figures(data["time"], data["if"], data["gate1"], data["gate2"], data["supply"], vdd)
     figures["analysis_s"] = analysis_seconds((folder / "run.log").read_text())
     return figures
 
 
 def main():
-    bench = sys.argv[1] if len(sys.argv) > 1 else "mixer"
-    figures = figures_of(bench, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    figures = figures_of(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -11,7 +11,7 @@ IF_OFFSETS = (1.5e6, 2.0e6, 2.5e6)
 OFFSET_GRID = 0.5e6
 OFFSET_WINDOW = 4e-6  # halves of 2 us keep the drift check on whole periods of the 0.5 MHz grid
 
-WINDOW = 2e-6
+WINDOW = 2e-6  # single-tone runs on the 1 MHz grid
 RF_AMPLITUDE = 1e-3  # open-circuit, the reference of the conversion gain
 DRIFT_LIMIT = 1e-3
 
@@ -95,20 +95,20 @@ def settled_if(time, v_if, length=WINDOW, grid=GRID):
     return change
 
 
-def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
-    """The mixer bench's figures from one window of the transient."""
-    change = settled_if(time, v_if)
-    if_tone = tone(time, v_if, F_IF)
-    lo_at_if = tone(time, v_if, F_LO)
-    lo_at_gate1 = tone(time, v_g1, F_LO)
-    lo_at_gate2 = tone(time, v_g2, F_LO)
+def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd, length=WINDOW, grid=GRID):
+    """Figures of one window of a whole-mixer transient, gain_db at the 2 MHz IF."""
+    change = settled_if(time, v_if, length, grid)
+    if_tone = tone(time, v_if, F_IF, grid)
+    lo_at_if = tone(time, v_if, F_LO, grid)
+    lo_at_gate1 = tone(time, v_g1, F_LO, grid)
+    lo_at_gate2 = tone(time, v_g2, F_LO, grid)
     lo_at_gate = min(lo_at_gate1, lo_at_gate2)
     if if_tone <= 0 or lo_at_if <= 0:
         raise WaveformError("a tone at the IF output is exactly zero")
-    supply = -mean(time, i_vdd)
+    supply = -mean(time, i_vdd, grid)
     if supply <= 0:
         raise WaveformError("the supply delivers no current")
-    level = mean(time, v_if)
+    level = mean(time, v_if, grid)
     return {
         "gain_db": 20 * np.log10(if_tone / RF_AMPLITUDE),
         "lo_rejection_db": 20 * np.log10(lo_at_gate / lo_at_if),
@@ -122,16 +122,20 @@ def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
     }
 
 
-def if_response_figures(time, v_if):
-    """Gain at each IF offset, for RF tones of RF_AMPLITUDE at 2 F_LO plus each offset."""
-    change = settled_if(time, v_if, OFFSET_WINDOW, OFFSET_GRID)
-    figures = {}
+def offset_name(offset):
+    return f"gain_{offset / 1e6:.1f}".replace(".", "m") + "_db"
+
+
+def three_tone_figures(time, v_if, v_g1, v_g2, i_vdd, vdd):
+    """The mixer figures over the three-tone window, with the gain at each IF offset for RF tones
+    of RF_AMPLITUDE at 2 F_LO plus each offset, and their spread."""
+    figures = mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd, OFFSET_WINDOW, OFFSET_GRID)
+    gains = []
     for offset in IF_OFFSETS:
         level = tone(time, v_if, offset, OFFSET_GRID)
         if level <= 0:
             raise WaveformError(f"the IF tone at {offset / 1e6:g} MHz is exactly zero")
-        figures[f"gain_{offset / 1e6:.1f}".replace(".", "m") + "_db"] = 20 * np.log10(level / RF_AMPLITUDE)
-    gains = list(figures.values())
+        gains.append(20 * np.log10(level / RF_AMPLITUDE))
+        figures[offset_name(offset)] = gains[-1]
     figures["flatness_db"] = max(gains) - min(gains)
-    figures["if_drift_mv"] = change * 1e3
     return figures

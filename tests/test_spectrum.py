@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 import spectrum  # noqa: E402
-from spectrum import WaveformError, if_response_figures, mixer_figures, read_wrdata, tone  # noqa: E402
+from spectrum import WaveformError, mixer_figures, read_wrdata, three_tone_figures, tone  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = 25e-12
@@ -165,44 +165,76 @@ def test_empty_file_fails(tmp_path):
         read_wrdata(empty, ["time"])
 
 
-# IF RESPONSE
-def response_waveform(time, levels, level=0.9):
-    v_if = level + sine(time, 0.2e-3, spectrum.F_LO) + sine(time, 5e-3, 2 * spectrum.F_LO)
+# THREE-TONE WINDOW
+def three_tones(time, levels, slope=0.0, level=0.91, gate1=0.15, gate2=0.15, lo_at_if=20e-6):
+    v_if = level + slope * (time - time[0]) + sine(time, lo_at_if, spectrum.F_LO, 1.1) + sine(time, 5e-3, 2 * spectrum.F_LO)
+    v_g1 = 0.5 + sine(time, gate1, spectrum.F_LO)
+    v_g2 = 0.5 + sine(time, gate2, spectrum.F_LO, np.pi)
     for offset, amplitude in zip(spectrum.IF_OFFSETS, levels):
-        v_if += sine(time, amplitude, offset, 0.4)
-    return v_if
+        v_if += sine(time, amplitude, offset, 0.4 + offset / 1e6)
+        v_if += sine(time, 3e-3, 2 * spectrum.F_LO + offset - spectrum.F_LO)  # the cancelled fundamental product
+        v_g1 += sine(time, 0.4e-3, 2 * spectrum.F_LO + offset)
+        v_g2 += sine(time, 0.4e-3, 2 * spectrum.F_LO + offset)
+    v_if += sine(time, 0.5e-3, 0.5e6) + sine(time, 0.5e-3, 1e6)  # second order of the tones' spacing
+    i_vdd = -250e-6 + sine(time, 30e-6, 2 * spectrum.F_LO)
+    return v_if, v_g1, v_g2, i_vdd
 
 
-def test_if_response_of_known_tones():
-    time = grid(length=4e-6)
-    figures = if_response_figures(time, response_waveform(time, [8e-3, 4e-3, 2e-3]))
+def test_three_tones_of_known_amplitudes():
+    time = grid(length=4e-6, start=10e-6)
+    figures = three_tone_figures(time, *three_tones(time, [8e-3, 4e-3, 2e-3]), VDD)
     assert figures["gain_1m5_db"] == pytest.approx(20 * np.log10(8.0), abs=1e-6)
     assert figures["gain_2m0_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
     assert figures["gain_2m5_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(figures["gain_2m0_db"], abs=1e-9)
+    assert figures["flatness_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+    assert figures["lo_rejection_db"] == pytest.approx(20 * np.log10(0.15 / 20e-6), abs=1e-6)
+    assert figures["if_dc_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(250.0, abs=1e-6)
+
+
+def test_swapped_offsets_read_swapped():
+    time = grid(length=4e-6, start=10e-6)
+    figures = three_tone_figures(time, *three_tones(time, [2e-3, 4e-3, 8e-3]), VDD)
+    assert figures["gain_1m5_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-6)
+    assert figures["gain_2m5_db"] == pytest.approx(20 * np.log10(8.0), abs=1e-6)
     assert figures["flatness_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
 
 
-@pytest.mark.parametrize("levels", [[5e-3, 5.3e-3, 5.1e-3], [5.1e-3, 5.3e-3, 5e-3]])
-def test_flatness_is_the_spread_in_either_order(levels):
-    time = grid(length=4e-6)
-    figures = if_response_figures(time, response_waveform(time, levels))
+@pytest.mark.parametrize("levels", [[5e-3, 5.3e-3, 5.1e-3], [5.1e-3, 5.3e-3, 5e-3], [5.3e-3, 5e-3, 5.1e-3], [5.1e-3, 5e-3, 5.3e-3]])
+def test_flatness_is_the_spread_in_any_order(levels):
+    time = grid(length=4e-6, start=10e-6)
+    figures = three_tone_figures(time, *three_tones(time, levels), VDD)
     assert figures["flatness_db"] == pytest.approx(20 * np.log10(5.3 / 5.0), abs=1e-6)
 
 
-def test_if_response_ignores_the_rf_and_lo_products():
-    time = grid(length=4e-6)
-    v_if = response_waveform(time, [4e-3, 4e-3, 4e-3]) + sine(time, 3e-3, 1e6) + sine(time, 3e-3, 3e6)
-    figures = if_response_figures(time, v_if)
-    assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-6)
+@pytest.mark.parametrize("gate1, gate2", [(0.15, 0.12), (0.12, 0.15)])
+def test_three_tone_rejection_takes_the_smaller_gate(gate1, gate2):
+    time = grid(length=4e-6, start=10e-6)
+    figures = three_tone_figures(time, *three_tones(time, [4e-3] * 3, gate1=gate1, gate2=gate2), VDD)
+    assert figures["lo_rejection_db"] == pytest.approx(20 * np.log10(0.12 / 20e-6), abs=1e-6)
 
 
-def test_if_response_of_a_short_window_fails():
-    time = grid(length=2e-6)
+@pytest.mark.parametrize("slope", [600.0, -600.0])
+def test_three_tone_window_drifting_by_more_than_1_mv_fails(slope):
+    time = grid(length=4e-6, start=10e-6)  # 1.2 mV between the halves' means
+    with pytest.raises(WaveformError, match="drifts"):
+        three_tone_figures(time, *three_tones(time, [4e-3] * 3, slope=slope), VDD)
+
+
+def test_three_tone_window_drifting_by_less_passes():
+    time = grid(length=4e-6, start=10e-6)
+    figures = three_tone_figures(time, *three_tones(time, [4e-3] * 3, slope=-200.0), VDD)
+    assert figures["if_drift_mv"] == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_three_tones_on_the_single_tone_window_fail():
+    time = grid(length=2e-6, start=10e-6)
     with pytest.raises(WaveformError):
-        if_response_figures(time, response_waveform(time, [4e-3, 4e-3, 4e-3]))
+        three_tone_figures(time, *three_tones(time, [4e-3] * 3), VDD)
 
 
-def test_if_response_with_a_missing_tone_reads_far_from_flat():
-    time = grid(length=4e-6)
-    figures = if_response_figures(time, response_waveform(time, [4e-3, 0.0, 4e-3]))
+def test_three_tones_with_a_missing_tone_read_far_from_flat():
+    time = grid(length=4e-6, start=10e-6)
+    figures = three_tone_figures(time, *three_tones(time, [4e-3, 0.0, 4e-3]), VDD)
     assert figures["flatness_db"] > 100

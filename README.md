@@ -80,13 +80,13 @@ It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytes
 | Command | What it runs |
 |---|---|
 | `make` | prints the targets |
-| `make typ MODE=HI` (or `MODE=LO`) | the whole mixer at typical: conversion gain, LO feedthrough at the IF port, IF DC level and supply current |
-| `make corners` | the mixer and IF response benches at the CI corners in both ranges |
+| `make typ MODE=HI` (or `MODE=LO`) | the whole mixer at typical: conversion gain at IF offsets of 1.5, 2 and 2.5 MHz and its spread, LO feedthrough at the IF port, IF DC level and supply current |
+| `make corners` | the mixer bench at the CI corners in both ranges |
 | `make mc MODE=HI` (or `MODE=LO`) | the mixer bench over 20 fixed-seed mismatch samples at typical |
 | `make blocks` | the block benches at typical: startup, ota, lo_driver, shm_core, servo_loop |
 | `make noise` | the noise bench at the CI corners in the HI range |
 | `make noise-figure` | the noise figure at each CI corner from the noise and gain rows of the last `signoff run` of signoff/mixer.toml |
-| `make crossings` | block benches, servo loop, mixer and IF response at the crossings of signoff/crossings/mixer_crossings.toml, outside CI |
+| `make crossings` | block benches, servo loop and mixer at the crossings of signoff/crossings/mixer_crossings.toml, outside CI |
 | `make recovery` | LO start, both MODE changes and power-up at the CI corners in both ranges, outside CI |
 | `make layout` | draws mixer_core, runs its DRC, LVS and row (signoff/mixer_core.toml), then the mixer at tt on the extracted core |
 | `make layout-png` | renders doc/mixer_core_layout.png |
@@ -107,10 +107,10 @@ The tools used are ngspice, OpenVAF, Magic, netgen and KLayout through signoff, 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (ptat_ref, lo_driver, shm_core, if_load, dc_servo), the drawn level mixer_core and the top level menhalflo_mixer with the estimated wire loads outside the core |
-| benches/ | ngspice decks: mixer, if_response, servo_loop, startup, the block benches, core_lo, recovery and powerup; benches/model/ and benches/noise/ hold the decks that the model and noise benches write out |
+| benches/ | ngspice decks: mixer (three RF tones, so it also gives the IF response), servo_loop, startup, the block benches, core_lo, recovery and powerup; benches/model/ and benches/noise/ hold the decks that the model and noise benches write out |
 | model/ | the Verilog-A model shm_pair.va |
 | layout/ | the Magic script of mixer_core, its LVS netlist, the finger merge of the extracted netlist and the PNG renderer |
-| measure/ | the IF spectrum measurement, the mixer benches' post script, the model bench and sweeps, the noise bench and noise figure, and the datasheet plots |
+| measure/ | the IF spectrum measurement, the mixer bench's post script, the model bench and sweeps, the noise bench and noise figure, and the datasheet plots |
 | tests/ | pytest tests of the measurement, the noise bench and the finger merge, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copies, the pending list, and the crossing configuration (outside CI) |
 | doc/ | datasheet, design review table, block and model notes, model sweeps, corner and recovery records, design failure notes, PNG plots |
