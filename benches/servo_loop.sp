@@ -1,11 +1,13 @@
-menhalflo-mixer DC servo loop gain, broken at VB
+servo_loop bench AC: DC servo loop gain at the LO-off operating point, broken at VB
 
-.include circuits/menhalflo_mixer.spice
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/menhalflo_mixer.spice
 
 * SUPPLY AND RANGE
 Vdd VDD 0 {vdd}
 Vota VDD VDDOTA 0
-Vmode MODEDRIVE 0 {hi*vdd}
+Vmode MODEDRIVE 0 {$HI*vdd}
 Rmode MODEDRIVE MODE 1k
 
 * QUIET SOURCES
@@ -23,11 +25,12 @@ Xwires 0 RF IFI IF VBCORE LOP LON wire_loads
 
 * INJECTION
 * Voltage and current injections in two runs give the exact return ratio, because the
-* OTA's 40 pF output is not negligible against the gate network at low frequency.
+* OTA's compensation is not negligible against the gate network at low frequency.
 Vinj VBCORE VBOTA DC 0 AC 1
 Iinj 0 VBOTA DC 0 AC 0
 
 .control
+set num_threads=1
 op
 let ifi_op = v(ifi)
 let vb_op = v(vbota)
@@ -50,15 +53,11 @@ let ti = (1 - ib) / ib
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac crossover when loop_db = 0 fall = 1
-meas ac phase_at find loop_phase at = crossover
-let margin = 180 + phase_at
-let crossover_k = crossover / 1e3
-let dc_gain = loop_db[0]
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata loop.txt loop_db loop_phase
 
-echo "phase_margin_deg = $&margin"
-echo "crossover_khz = $&crossover_k"
-echo "loop_dc_db = $&dc_gain"
 echo "ifi_op_v = $&op1.ifi_op"
 echo "vb_op_v = $&op1.vb_op"
 echo "ota_idd_ua = $&op1.ota_idd"

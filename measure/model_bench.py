@@ -89,8 +89,8 @@ BIAS_FIGURES = ["itot", "vt", "n_slope", "vb_start", "ldp_mean", "ldn_mean"]
 
 def bias_point(folder, tokens):
     """The held bias at which the mean core current is I_tot with the LO running, and the driver's
-    mean outputs there. Returns the run's log."""
-    return run_spice(write_deck("bias.sp", folder, tokens), folder)
+    mean outputs there, in the HI range unless tokens give HI. Returns the run's log."""
+    return run_spice(write_deck("bias.sp", folder, dict({"HI": "1"}, **tokens)), folder)
 
 
 def block_parameters(folder, tokens):

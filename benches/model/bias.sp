@@ -1,4 +1,4 @@
-model bench bias: the drawn core with its driver, load and servo input, VB and IFI held, HI range
+model bench bias: the drawn core with its driver, load and servo input, VB and IFI held
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -6,7 +6,7 @@ model bench bias: the drawn core with its driver, load and servo input, VB and I
 
 * SUPPLY AND RANGE
 Vdd VDD 0 {vdd}
-Vmode MODE 0 {vdd}
+Vmode MODE 0 {$HI*vdd}
 
 * TEMPERATURE PROBE
 Btk TK 0 V=temper+273.15
@@ -55,6 +55,9 @@ dc vb 0.1 1.0 2m
 let core = $itot - i(vifi)
 meas dc vb_dc when core = $itot
 set vb_dc = "$&vb_dc"
+let g_core = deriv(core)
+meas dc g_off find g_core at = $vb_dc
+set g_off = "$&g_off"
 let vb_low = vb_dc - 0.10
 let vb_high = vb_dc - 0.04
 set vb_low = "$&vb_low"
@@ -104,6 +107,7 @@ let ldp_mean = ($ldp_minus + ldp_plus) / 2
 let ldn_mean = ($ldn_minus + ldn_plus) / 2
 set vb_start = "$&vb_start"
 echo "vb_dc = $vb_dc"
+echo "g_off = $g_off"
 echo "vb_near = $vb_near"
 echo "i_minus = $minus"
 echo "i_plus = $&plus"
