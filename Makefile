@@ -15,7 +15,7 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-.PHONY: help mode typ corners mc blocks noise noise-figure crossings recovery draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
+.PHONY: help mode typ corners mc blocks noise noise-figure crossings recovery large-signal draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
 
 help:
 	@echo "make typ MODE=HI|LO   whole mixer at typical (about 3 minutes of CPU)"
@@ -25,9 +25,10 @@ help:
 	@echo "make noise            noise bench at the CI corners, HI range (about 1 minute of CPU each)"
 	@echo "make crossings        block benches and the whole mixer at the crossings (hours of CPU)"
 	@echo "make recovery         LO start, MODE changes and power-up at the CI corners (hours of CPU)"
+	@echo "make large-signal     whole mixer at 1 to 80 mV of RF at tt and ss_cold, HI (about 25 minutes of CPU)"
 	@echo "make layout           draw mixer_core, DRC, LVS and its row, then the mixer at tt on the extracted core"
 	@echo "make model            compile the Verilog-A model and run the model bench at typical"
-	@echo "make sweep            model records at typical: gain against LO, two tones, spurs, compression"
+	@echo "make sweep            model records at typical: gain against LO, compression, two tones, IM2, spurs"
 	@echo "make test             measurement tests and signoff on every configuration (the CI command)"
 
 venv: build/venv/installed
@@ -100,6 +101,14 @@ layout-png: draw
 recovery: extract
 	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=0,1 --out build/sim/recovery
 
+# The record goes on after a run that fails its drift check, and keeps that run without a gain.
+JOBS ?= 3
+LARGE_SIGNAL_CORNERS := tt,ss_cold
+LARGE_SIGNAL_RUN := $(SIGNOFF) sim $(CONFIG) large_signal --corner $(LARGE_SIGNAL_CORNERS) --at rf_mv=1,10,20,40,80 --samples 0 -j $(JOBS) --out build/sim/large_signal
+large-signal: venv extract
+	-$(LARGE_SIGNAL_RUN)
+	python3 measure/large_signal.py record build/sim/large_signal doc/large_signal.md $(LARGE_SIGNAL_CORNERS) "$(LARGE_SIGNAL_RUN)"
+
 test: venv extract
 	$(MAKE) pytest signoff
 
@@ -116,8 +125,9 @@ model: venv extract
 	openvaf model/shm_pair.va -o build/model/shm_pair.osdi
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/sim/model_tt
 
+# The compression record shows the transistors' points too once make large-signal has run.
 sweep: model
-	python3 measure/model_sweep.py build/sim/model_tt/spec/model/tt doc
+	python3 measure/model_sweep.py build/sim/model_tt/spec/model/tt doc $(dir $(wildcard build/sim/large_signal/record.json))
 
 clean:
 	rm -rf build spec

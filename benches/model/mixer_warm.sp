@@ -11,13 +11,14 @@ Vmode MODEDRIVE 0 {vdd}
 Rmode MODEDRIVE MODE 1k
 
 * RF FROM THE LNA'S 1 KOHM
-Vrf RFOPEN 0 SIN(0 1m 868e6)
+Vrf RFOPEN 0 SIN(0 $RF_AMPLITUDE 868e6)
 Rrf RFOPEN RF 1k
 
 * SERVO START
 * VB and the compensation node start at the bias that the block run found for I_tot, IFI at
 * mid-supply and the driver outputs at their mean with the LO running. The servo then trims
-* the last millivolts within 6 us, against 18 us from a cold start in the mixer bench.
+* the last millivolts within the settling time that the script gives, against 18 us from a
+* cold start in the mixer bench.
 .ic v(xdut.vb)=$VB_START v(xdut.xservo.vbo)=$VB_START v(xdut.ifi)=$MID v(if)=$MID
 .ic v(xdut.ldp)=$LDP_START v(xdut.ldn)=$LDN_START
 
@@ -25,7 +26,7 @@ Rrf RFOPEN RF 1k
 
 .control
 set num_threads=1
-tran 25p 8u 6u 100p
+tran 25p $STOP $SETTLE 100p
 rusage time
 
 linearize v(if) v(xdut.g1) v(xdut.g2) i(vdd)

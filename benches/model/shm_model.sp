@@ -16,7 +16,7 @@ Vlo2 G2 CMRF SIN(0 {lo2_amp} 433e6 0 0 {90 + lo2_deg})
 * only keeps the mean current, and each run starts it at the mean that the drive needs.
 Vmid MID 0 {vdd/2}
 Npair G1 G2 HOLD IFO MID pair
-.model pair shm_pair n={n} itot={itot} dvt={dvt} rif={rif} cif={cif} fhold=1e3
+.model pair shm_pair n={n} itot={itot} dvt={dvt} rif={rif} cif={cif} vkload={vkload} vkcore={vkcore} fhold=1e3
 .ic v(hold)=$HOLD v(ifo)=$MID
 
 .control
