@@ -29,7 +29,7 @@ P1DB_LIMIT = 2.0  # open-circuit RF amplitude beyond which no search goes
 P1DB_RUNS = 8
 P1DB_TOLERANCE_DB = 0.01
 WARM_SETTLE = 6e-6  # whole mixer from the warm start, before its 2 us window
-LARGE_SETTLE = 8e-6  # a large RF moves the IF mean; at 6 us the window drifted by 0.57 mV at 90 mV (tt), at 8 us by 0.16 mV
+LARGE_SETTLE = 8e-6  # a large RF moves the IF mean; at 6 us the window drifted by 0.57 mV at 90 mV (tt), at 8 us by 0.17 mV
 BALANCE_RUNS = 5  # the hold is corrected until the IF mean sits within DRIFT_LIMIT of mid-supply
 
 # HEADROOM SWEEP
@@ -472,6 +472,16 @@ def large_signal(folder, tokens, parameters, vdd, temp, rf_amp, transistor_small
     }
 
 
+def kept_apart(function, *arguments):
+    """Figures of a part of the bench and None, or no figures and the reason it failed. A failed
+    part prints nothing, so that only the rows that read its figures fail and the others are
+    still judged."""
+    try:
+        return function(*arguments), None
+    except (BenchError, WaveformError) as error:
+        return {}, str(error)
+
+
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--large-signal-mv", type=float, help="open-circuit RF amplitude of the large-signal comparison")
@@ -503,9 +513,11 @@ def main():
     small_gain = model_gain_db(folder, parameters, RF_AMPLITUDE, vdd, temp, "small_signal")
     transistors, transistor_seconds = transistor_gain_db(folder, tokens, parameters, vdd)
     p1db = compression_point(folder, parameters, vdd, temp, small_gain)
-    large = {}
+    large, large_failure = {}, None
     if corner in large_corners:
-        large = large_signal(folder, tokens, parameters, vdd, temp, large_mv * 1e-3, transistors["gain_db"], small_gain)
+        large, large_failure = kept_apart(large_signal, folder, tokens, parameters, vdd, temp, large_mv * 1e-3, transistors["gain_db"], small_gain)
+        if large_failure:
+            print(f"model_bench: the large-signal comparison at {large_mv:g} mV failed: {large_failure}", file=sys.stderr)
 
     record = {
         "corner": corner,
@@ -518,6 +530,7 @@ def main():
         "transistor_gain_db": transistors["gain_db"],
         "p1db_v": p1db,
         "large_signal": large,
+        "large_signal_failure": large_failure,
     }
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=2))
 

@@ -358,3 +358,13 @@ def test_transistor_compression_needs_its_record(tmp_path):
     with pytest.raises(ValueError):
         model_sweep.transistor_compression(tmp_path)
     assert model_sweep.transistor_compression(tmp_path, "ss_cold")["gains"] == {1.0: 19.6}
+
+
+def test_a_failed_large_signal_part_prints_nothing():
+    def drifts(*arguments):
+        raise WaveformError("the IF mean drifts by 1.137 mV across the window")
+
+    assert bench.kept_apart(drifts, 1, 2) == ({}, "the IF mean drifts by 1.137 mV across the window")
+    assert bench.kept_apart(lambda first, second: {"large_gain_error_db": first - second}, 3.0, 1.0) == ({"large_gain_error_db": 2.0}, None)
+    with pytest.raises(KeyError):
+        bench.kept_apart(lambda: {}["missing"])
