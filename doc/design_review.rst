@@ -207,3 +207,7 @@ The released design was read as netlists, benches and records, with ``.noise`` a
      - minor
      - None; no limit applies. The bypass that power-down needs for its filters could also act at a MODE change.
      - the recovery bench at every CI corner (make recovery).
+   * - Review of the released design: the model's IF had no limit. At its compression points (107 to 208 mV of RF) it swung 0.95 to 1.30 V peak, past both rails, while the transistors compress by 1.45 dB at tt and 1.71 dB at ss_cold with 80 mV, so the datasheet's compression and intercept were the pair's. The records lacked the second-order response.
+     - serious
+     - The model multiplies the load's and the pair's currents by 1 - exp(-V_DS / V_k), with both knees fitted to a held-IFI sweep of the drawn core at each corner in the model bench (model note "Verilog-A model notes", failure note "Model IF without headroom"). At tt and 90 mV it reads 0.03 dB above the transistors, which compress by 1.89 dB there. make sweep records IM2 at the IF from tones 2 MHz apart, 22 dB under the wanted response at 10 mV per tone (IIP2 125 mV).
+     - rows model_large_signal and model_large_signal_depth (model bench at tt, 90 mV); make large-signal (note "Large-signal record"); make sweep.

@@ -65,7 +65,7 @@ The tightest rows are the model's agreement at ff_hot, 0.15 dB inside its limit 
 
 The reference current is now read as a quarter of the load's reference current I_LD, because the LO tail's reference diode sits inside ptat_ref, so the startup figures are not those of the I_LO branch that earlier runs read.
 
-Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run; recovery and power-up were run again after the bias rework, the crossings and the LO-range mismatch run were not. The layout and its extraction are in the note "mixer_core layout", the model's records in the note "Model sweeps at tt", and the noise estimate in the note "Noise". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
+Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run; recovery and power-up were run again after the bias rework, the crossings and the LO-range mismatch run were not. The layout and its extraction are in the note "mixer_core layout", the model's records in the note "Model sweeps at tt", the transistors' large-signal record in the note "Large-signal record", and the noise estimate in the note "Noise". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
 
 ## Commands
 
@@ -92,7 +92,8 @@ It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytes
 | `make layout-png` | renders doc/mixer_core_layout.png |
 | `make datasheet-png` | draws the datasheet's IF spectrum and IF response from the last `signoff run` of signoff/mixer.toml |
 | `make model` | compiles model/shm_pair.va with OpenVAF and runs the model bench at typical: block runs, model and transistor mixer |
-| `make sweep` | on the model at typical: gain against LO amplitude, compression, two tones, spurious responses, recorded in doc/model_sweeps.md with PNG plots |
+| `make sweep` | on the model at typical: gain against LO amplitude, compression (with the transistors' points once `make large-signal` has run), two tones of third and second order, spurious responses, recorded in doc/model_sweeps.md with PNG plots |
+| `make large-signal` | the whole mixer with 1 to 80 mV of RF at tt and ss_cold in the HI range, outside CI: gain, compression, IF DC and IF extremes, recorded in doc/large_signal.md |
 
 ## Sign-off
 
@@ -107,7 +108,7 @@ The tools used are ngspice, OpenVAF, Magic, netgen and KLayout through signoff, 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block (ptat_ref, lo_driver, shm_core, if_load, dc_servo), the drawn level mixer_core and the top level menhalflo_mixer with the estimated wire loads outside the core |
-| benches/ | ngspice decks: mixer, if_response, servo_loop, startup, the block benches, core_lo, recovery and powerup; benches/model/ and benches/noise/ hold the decks that the model and noise benches write out |
+| benches/ | ngspice decks: mixer, if_response, servo_loop, startup, the block benches, core_lo, recovery, powerup and large_signal; benches/model/ and benches/noise/ hold the decks that the model and noise benches write out |
 | model/ | the Verilog-A model shm_pair.va |
 | layout/ | the Magic script of mixer_core, its LVS netlist, the finger merge of the extracted netlist and the PNG renderer |
 | measure/ | the IF spectrum measurement, the mixer benches' post script, the model bench and sweeps, the noise bench and noise figure, and the datasheet plots |

@@ -37,7 +37,7 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
 
 The conversion gain is the IF amplitude at 2 MHz against the RF source's 1 mV peak open-circuit amplitude. Corner figures are the least (min) and greatest (max) over the five CI corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slown_fastp_hot (kit fs: slow NMOS and fast PMOS, 1.7 V, 85 C, resistors low, capacitors high) and ff_hot_high_rc (ff, 1.9 V, 85 C, high). Typical is tt. Mismatch figures come from 20 fixed-seed samples at tt.
 
-Sources. Release run: `signoff run signoff/mixer.toml --release` on commit afc3cc4, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run, or `make sweep` at tt on commit 4ed3446, before the bias rework).
+Sources. Release run: `signoff run signoff/mixer.toml --release` on commit afc3cc4, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -57,8 +57,10 @@ Sources. Release run: `signoff run signoff/mixer.toml --release` on commit afc3c
 | Servo crossover, LO off | corners, both ranges | 56 |  | 103 | kHz | release run, servo_loop bench |
 | Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | release run, startup bench, schematic |
 | Reference settling, 1 us supply ramp | corners | 1.00 |  | 1.03 | us | release run, startup bench, schematic |
-| RF amplitude at 1 dB compression, HI | corners | 108 (ss_cold) | 147 | 211 (ff_hot) | mV peak | model, release run |
-| Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 395 |  | mV peak | model, make sweep on 4ed3446, before the bias rework |
+| RF amplitude at 1 dB compression, HI | corners | 48.4 (slown_fastp_hot) | 62.6 | 73.0 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench (section "Large signals") |
+| Gain compression at 80 mV of RF, HI | tt, ss_cold | 1.45 (tt) |  | 1.71 (ss_cold) | dB | transistors, make large-signal on 5000fbb, extracted core |
+| Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 295 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
+| Input second-order intercept, HI, each tone (869 and 871 MHz, IM2 at 2 MHz) | tt |  | 125 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
 | Model less transistors, HI gain | corners | +0.27 (ss_cold) | +0.35 | +0.85 (ff_hot) | dB | model bench, release run |
 | IF output noise at 2 MHz, HI | corners | 876 (ff_hot) | 950 | 950 (tt) | nV/sqrt(Hz) | noise bench, release run, estimate |
 | Noise figure, double sideband, HI | corners | 24.2 (ss_cold) | 25.6 | 28.0 (ff_hot) | dB | noise bench and mixer bench, release run, estimate |
@@ -106,9 +108,30 @@ MODE is static. A change of range steps the PMOS current by half, IF moves towar
 
 Power-up at ss_cold is slow because VB starts at 0 V and the servo's OTA raises it at about 6 mV/us there, and the bias filters add 10 to 20 us elsewhere. No specification limit applies, and the figure stands in signoff/pending.
 
+## Large signals
+
+The IF swings by about 9 mV per mV of RF, so a wanted signal or blocker of tens of millivolts at the RF pin takes IFI within a few tenths of a volt of the rails. There the load's PMOS halves and the cascoded core start to lose current, and the gain compresses well before the IF clips.
+
+The 1 dB compression point and the two intercepts in the table above are the Verilog-A model's. Its IF is limited by the knees of the load and the core that a held-IFI sweep of the drawn core gives at each corner (note "Verilog-A model notes", section "IF headroom"). The compression points come from the model bench: `make model` at tt on commit 2e15fde and `signoff sim signoff/mixer.toml model --corner ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --samples 0` on commit 5000fbb. The intercepts come from `make sweep` at tt on commit 2e15fde (note "Model sweeps at tt").
+
+The model was checked against the transistors (extracted core, ptat_ref and dc_servo schematic, HI range) in two places:
+
+| Check | Corner | RF, mV peak | Model | Transistors | Run |
+|---|---|---|---|---|---|
+| HI gain | tt | 90 | 17.02 dB | 16.99 dB | model bench, make model on 2e15fde (row model_large_signal, +0.03 dB) |
+| Compression against 1 mV | tt | 90 | 2.21 dB | 1.89 dB | as above (row model_large_signal_depth) |
+| Compression against 1 mV | tt | 40, 80 | 0.34, 1.74 dB | 0.26, 1.45 dB | make sweep on 2e15fde, make large-signal on 5000fbb |
+| IF minimum and maximum | tt | 90 | 0.27, 1.52 V | 0.33, 1.53 V | model bench, make model on 2e15fde |
+
+The model compresses about 0.3 dB more than the transistors at 80 to 90 mV. At ss_cold only the transistors' record exists: 0.29 dB of compression at 40 mV and 1.71 dB at 80 mV, against the model's 1 dB point at 63.5 mV. The intercepts were not checked against transistors.
+
+The second-order response is strong. The RF reaches both gates in phase, so two RF tones 2 MHz apart move the pair's mean current at their difference, which lands on the IF directly. The IM2 at the IF is 22 dB under the wanted response with 10 mV per tone, and the input second-order intercept (125 mV per tone) is lower than the third-order one (295 mV). A receiver has to keep blockers 2 MHz apart (or any pair that differs by the IF) well under these levels, or filter them ahead of the mixer.
+
+At ss_cold, 80 mV of RF also moves the IF's mean to 44.8 mV above mid-supply (make large-signal on 5000fbb), where the IFI troughs reach the range in which the servo's slew assist acts (note "IF DC at a large RF"). At tt the mean stays within +4.5 mV up to 80 mV.
+
 ## Model
 
-model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.27 to 0.85 dB above the extracted-core transistors in the HI range over the CI corners (release run). `make sweep` records its gain against LO amplitude, compression, two-tone products and spurious responses at tt (note "Model sweeps at tt"); that record and its plots were made on commit 4ed3446, before the bias rework, which lowered R_B and with it the gain at tt by about 0.3 dB.
+model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF, with the IF limited at the knees of the load and the core (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.27 to 0.84 dB above the extracted-core transistors in the HI range over the CI corners at 1 mV (model bench on 5000fbb and 2e15fde, 0.27 to 0.85 dB in the release run before the limit). `make sweep` records its gain against LO amplitude, compression, two-tone products of second and third order and spurious responses at tt (note "Model sweeps at tt", make sweep on 2e15fde).
 
 ## Layout
 
@@ -124,9 +147,13 @@ IF output spectrum at tt in the HI range, 1 mV RF (release run, mixer bench wind
 
 ![IF spectrum](if_spectrum_tt.png)
 
-Gain compression, model at tt:
+Gain compression at tt, model with the IF limit (make sweep on 2e15fde) and transistors (make large-signal on 5000fbb, extracted core):
 
 ![compression](model_compression.png)
+
+Second-order response at tt, model with the IF limit (make sweep on 2e15fde):
+
+![second order](model_second_order.png)
 
 IF response at the CI corners in both ranges (release run, if_response bench, extracted core):
 
