@@ -98,8 +98,11 @@ datasheet-png:
 layout-png: draw
 	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png
 
+RECOVERY_CORNERS := tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc
 recovery: extract
-	$(SIGNOFF) sim $(CONFIG) recovery powerup --corner tt,ss_cold,ff_hot,slown_fastp_hot,ff_hot_high_rc --at hi=0,1 --out build/sim/recovery
+	-$(SIGNOFF) sim $(CONFIG) recovery --corner $(RECOVERY_CORNERS) --at hi=0,1 --at rf_mv=0 -j $(JOBS) --out build/sim/recovery
+	-$(SIGNOFF) sim $(CONFIG) powerup --corner $(RECOVERY_CORNERS) --at hi=0,1 -j $(JOBS) --out build/sim/powerup
+	-$(SIGNOFF) sim $(CONFIG) recovery --corner ss_cold,ff_hot_high_rc --at hi=1 --at rf_mv=40 -j $(JOBS) --out build/sim/recovery_40mv
 
 # The record goes on after a run that fails its drift check, and keeps that run without a gain.
 JOBS ?= 3

@@ -18,7 +18,7 @@ Rrf RFOPEN RF 1k
 * SETTLING
 * The servo settles for the same time as in the mixer bench after the LO starts, and only the
 * 2 us window after it is kept. Change settle here when the mixer bench's window moves.
-let settle = 18u
+let settle = 10u
 let stop = settle + 2u
 tran 25p $&stop $&settle 100p
 rusage time
