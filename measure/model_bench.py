@@ -106,15 +106,29 @@ def bias_point(folder, tokens):
 
 
 def block_parameters(folder, tokens):
-    """The model's parameters from the drawn core, driver, load and servo input at this corner."""
+    """The model's parameters from the drawn core, driver, load and servo at this corner."""
     log = bias_point(folder, tokens)
     vb_start = printed(log, ["vb_start"])["vb_start"]
     run_spice(write_deck("blocks.sp", folder, dict(tokens, VB_START=f"{vb_start:.9g}")), folder)
     offset = run_spice(write_deck("pair_offset.sp", folder, tokens), folder)
-    return read_blocks(folder, log, offset)
+    return read_blocks(folder, log, offset, servo_residue(folder, tokens, log))
 
 
-def read_blocks(folder, log, offset):
+def servo_residue(folder, tokens, log):
+    """The servo's loop gain at the IF with the LO running: the LO-off AC loop gain at 2 MHz, with
+    the core's transconductance scaled to its value with the LO running (bias.sp)."""
+    import servo_loop  # it takes its decks from this module
+
+    values = printed(log, ["itot", "vt", "n_slope", "g_off"])
+    if not values["g_off"] > 0:
+        raise BenchError(f"the LO-off core transconductance {values['g_off']:g} S is not positive")
+    _, loop = servo_loop.loop_gain(folder, tokens)
+    ratio = values["itot"] / (values["n_slope"] * values["vt"]) / values["g_off"]
+    return ratio * servo_loop.loop_at(loop["frequency"], loop["loop_db"], loop["loop_phase"], F_IF)
+
+
+def read_blocks(folder, log, offset, residue=0.0):
+    """residue is the servo's loop gain at the IF, which divides the load's impedance by 1 + residue."""
     values = printed(log, BIAS_FIGURES)
     if not 1.0 < values["n_slope"] < 6.0:
         raise BenchError(f"the large-signal slope {values['n_slope']:.3g} is not plausible")
@@ -132,7 +146,7 @@ def read_blocks(folder, log, offset):
     probe = phasor(time, load["ifi"], F_IF)
     admittance = -phasor(time, load["ifi_current"], F_IF) / probe
     transfer = phasor(time, load["if"], F_IF) / probe
-    output = admittance / transfer  # IF current into IFI per volt at the IF pin
+    output = admittance * (1 + residue) / transfer  # IF current into IFI per volt at the IF pin
     if output.real <= 0:
         raise BenchError("the IF load has no positive resistance at 2 MHz")
 

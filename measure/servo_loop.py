@@ -53,6 +53,23 @@ def margins(frequency, loop_db, loop_phase, gm_ratio):
     }
 
 
+def loop_at(frequency, loop_db, loop_phase, target):
+    """Complex loop gain at target, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise WaveformError(f"{target:g} Hz lies outside the AC run")
+    log_f = np.log10(frequency)
+    level = np.interp(math.log10(target), log_f, loop_db)
+    phase = np.interp(math.log10(target), log_f, loop_phase)
+    return 10 ** (level / 20) * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
+
+
+def loop_gain(folder, tokens):
+    """Operating-point figures and the loop gain against frequency from the LO-off AC run."""
+    log = run_spice(write_deck("servo_loop.sp", folder, dict({"HI": "1"}, **tokens), ROOT / "benches"), folder)
+    return printed(log, OP_FIGURES), read_wrdata(folder / "loop.txt", ["frequency", "loop_db", "loop_phase"])
+
+
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -71,9 +88,7 @@ def main():
     }
 
     # LO-OFF LOOP GAIN
-    log = run_spice(write_deck("servo_loop.sp", folder, tokens, ROOT / "benches"), folder)
-    op = printed(log, OP_FIGURES)
-    loop = read_wrdata(folder / "loop.txt", ["frequency", "loop_db", "loop_phase"])
+    op, loop = loop_gain(folder, tokens)
 
     # CORE TRANSCONDUCTANCE WITH THE LO RUNNING AND OFF
     bias = printed(bias_point(folder, tokens), ["itot", "vt", "n_slope", "g_off"])

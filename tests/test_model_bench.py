@@ -98,6 +98,19 @@ def test_read_blocks_recovers_load_and_tones(tmp_path):
     assert parameters["g_mix"] == pytest.approx(0.2e-6 / 0.45e-3, rel=1e-6)
 
 
+def test_servo_residue_divides_the_load_impedance(tmp_path):
+    # a residue of +0.25 at -270 degrees adds 0.25 j of the conductance, +0.1 real raises it by a tenth
+    log, offset = block_case(tmp_path)
+    real = bench.read_blocks(tmp_path, log, offset, residue=0.1)
+    assert real["rif"] == pytest.approx(40e3 / 1.1, rel=1e-5)
+    assert real["cif"] == pytest.approx(600e-15 * 1.1, rel=1e-5)
+    quadrature = bench.read_blocks(tmp_path, log, offset, residue=0.25j)
+    omega = 2 * np.pi * F_IF
+    load = (1 / 40e3 + 1j * omega * 600e-15) * (1 + 0.25j)
+    assert quadrature["rif"] == pytest.approx(1 / load.real, rel=1e-5)
+    assert quadrature["cif"] == pytest.approx(load.imag / omega, rel=1e-5)
+
+
 def test_read_blocks_fails_on_a_missing_figure(tmp_path):
     log, offset = block_case(tmp_path)
     with pytest.raises(bench.BenchError):

@@ -71,3 +71,13 @@ def test_a_loop_without_gain_or_without_a_crossover_fails():
 def test_a_garbled_loop_file_fails():
     with pytest.raises(WaveformError):
         read_wrdata(CASES / "wrdata_garbled.txt", ["frequency", "loop_db", "loop_phase"])
+
+
+def test_loop_gain_at_a_frequency_between_points():
+    frequency, loop_db, loop_phase = integrator_with_pole()
+    value = servo_loop.loop_at(frequency, loop_db, loop_phase, 2e6)
+    exact = 1e3 / ((1 + 1j * 2e6 / 100.0) * (1 + 1j * 2e6 / 400e3))
+    assert abs(value) == pytest.approx(abs(exact), rel=1e-3)
+    assert np.angle(value) == pytest.approx(np.angle(exact), abs=1e-3)
+    with pytest.raises(WaveformError):
+        servo_loop.loop_at(frequency, loop_db, loop_phase, 2e9)

@@ -12,4 +12,4 @@ The mixer bench now keeps the window from 10 to 14 us after the LO starts. At th
 
 **Cause.** The earlier 18 us settle was set from the slowest LO start. After the LO starts, IF comes within 20 mV of mid-supply after 4.1 to 12.2 us in HI and 3.8 to 8.6 us in LO, slowest at ff_hot_high_rc (recovery bench on afc3cc4). The last millivolts follow the bias filters and the loop's slow tail, which is still moving at 10 us at the fast hot corners.
 
-**Fix.** Not built yet. The servo must settle within about 9 us at every CI corner in both ranges, so that the window at 10 us passes the unchanged 1 mV drift check. The window and the limit stay as they are.
+**Fix.** The servo was redesigned to settle within 9 us (design note "dc_servo design notes"): a third of the compensation, a comparator and a one-sided filter in the slew assist, and a faster OTA mirror. The window and the drift limit stayed as they are. In lab runs of the mixer bench on the final servo the drift was -0.25 to +0.13 mV at the five CI corners in both ranges; the release run's figures are in the README.
