@@ -28,8 +28,8 @@ P1DB_START = 50e-3
 P1DB_LIMIT = 2.0  # open-circuit RF amplitude beyond which no search goes
 P1DB_RUNS = 8
 P1DB_TOLERANCE_DB = 0.01
-WARM_SETTLE = 6e-6  # whole mixer from the warm start, before its 2 us window
-LARGE_SETTLE = 8e-6  # a large RF moves the IF mean; at 6 us the window drifted by 0.57 mV at 90 mV (tt), at 8 us by 0.17 mV
+WARM_SETTLE = 3e-6  # whole mixer from the warm start, before its 2 us window
+LARGE_SETTLE = 5e-6  # a large RF moves the IF mean, which the servo then follows
 BALANCE_RUNS = 5  # the hold is corrected until the IF mean sits within DRIFT_LIMIT of mid-supply
 
 # HEADROOM SWEEP
