@@ -18,7 +18,7 @@ and a slow hold moves v_hold until the mean of I_1 + I_2 is I_tot, which is what
 | n | large-signal slope with the LO running, I_tot / (V_T dI_mean / dV_B) at I_tot |
 | itot | total current that the servo holds |
 | dvt | threshold of device 2 less that of device 1 |
-| rif, cif | IF load with the LO running, as R parallel to C at 2 MHz, referred to the IF pin |
+| rif, cif | IF load with the LO running, as R parallel to C at 2 MHz, referred to the IF pin, with the servo's loop gain at the IF counted |
 | vkload | knee of the load's PMOS halves: the load delivers I_tot (1 - exp(-(VDD - V_IF) / vkload)) |
 | vkcore | knee of the cascoded core: the pair's current is (I_1 + I_2)(1 - exp(-V_IF / vkcore)) |
 | fhold | crossover of the hold, 1 kHz by default |
@@ -30,10 +30,10 @@ The LO amplitude per gate, the common-mode 866 MHz (amplitude and phase against 
 The model bench is one command bench, measure/model_bench.py, with the cells ptat_ref, dc_servo and mixer_core (extracted core). At each corner it writes five decks from benches/model/ into its run folder and runs them with the header and netlist that signoff gives:
 
 - bias.sp holds VB and IFI with sources (IFI at mid-supply) on the drawn core with its driver, load, servo input and bias. The load current with the core off is I_tot. Two biases 60 mV apart put VB near I_tot with the LO running, and two more 5 mV either side of it give n as the local log slope and the bias for I_tot. The noise bench starts its LO-running run from this deck's results too.
-- blocks.sp holds VB at that bias in the same circuit. A 1 us window with 1 mV RF gives the LO and its phase at each gate, the common-mode 866 MHz and k_RF. A 10 mV probe at 2 MHz on IFI with the RF off gives the admittance at IFI and the transfer to the IF pin, and so R_IF and C_IF.
+- blocks.sp holds VB at that bias in the same circuit. A 1 us window with 1 mV RF gives the LO and its phase at each gate, the common-mode 866 MHz and k_RF. A 10 mV probe at 2 MHz on IFI with the RF off gives the admittance at IFI and the transfer to the IF pin, and so R_IF and C_IF. The servo's loop gain at 2 MHz divides the load's impedance by 1 + T, so the admittance is multiplied by 1 + T before R_IF and C_IF are taken. T comes from the servo_loop bench's AC deck (benches/servo_loop.sp, LO off, HI range) at 2 MHz, scaled by the core's transconductance with the LO running over that with it off, both from bias.sp. The faster servo's residue at 2 MHz is 32 to 47 dB down at -300 to -365 degrees (LO-off AC in HI over the CI corners, servo_loop lab runs), which takes up to about 0.13 dB off the transistors' gain, most at ff_hot; without it in the load the model read 0.98 dB above the transistors at ff_hot (model bench at ff_hot, lab run).
 - pair_offset.sp drives each gate alone with the LO off and gives dVt from the two currents and the local slope.
 - headroom.sp holds VB at that bias and drives IFI from an ideal source with the LO running, from mid-supply to VSS, up to VDD and back at 4 V/us, once with the core at the bias and once with VB at 0. It gives vkload and vkcore (section "IF headroom").
-- mixer_warm.sp is the whole transistor mixer in the HI range with VB, the compensation node, IFI and the driver outputs started at the values of the block run. The servo settles within 6 us instead of the mixer bench's 18 us, and the 2 us window after it goes through the mixer bench's post-processing, drift check included. At the corners that the command names (`--large-signal-corners`, tt in signoff/mixer.toml) the same deck runs a second time with 90 mV of RF and 8 us of settling, because the large IF moves the IF mean and the servo takes longer to bring it back (a window after 6 us drifted by 0.57 mV at tt, after 8 us by 0.17 mV).
+- mixer_warm.sp is the whole transistor mixer in the HI range with VB, the compensation node, IFI and the driver outputs started at the values of the block run. The servo settles within 3 us instead of the mixer bench's 10 us, and the 2 us window after it goes through the mixer bench's post-processing, drift check included (the window drifted by 0.03 mV at tt and 0.09 mV at ff_hot_high_rc, and the error moved by 0.003 dB against a 6 us settle, model bench lab runs). At the corners that the command names (`--large-signal-corners`, tt in signoff/mixer.toml) the same deck runs a second time with 90 mV of RF and 5 us of settling, because the large IF moves the IF mean and the servo takes longer to bring it back (the window drifted by -0.08 mV at tt).
 
 It then compiles the model with OpenVAF, runs it at 1 mV RF and searches the 1 dB compression point, and prints model.gain_db, model.gain_error_db (model less transistors), model.p1db_mv and every parameter, each with its source. At the large-signal corners it also runs the model at 90 mV and prints the figures of the section "Large-signal rows". Once the IF reaches the knees its mean moves, and the servo brings the transistors' mean back to mid-supply. A model run whose IF mean ends more than 1 mV from mid-supply is therefore run again with its hold moved, by the unclipped slope first and then by the secant through the last two runs. At 1 mV no run needs it, and a level near the compression point takes two or three runs. The model runs take a 5 ps step: at 25 ps the gain read 0.18 dB low against 2.5 ps, at 5 ps 0.006 dB (model at the tt parameters, plain ngspice runs of the model deck, not kept).
 
