@@ -61,7 +61,7 @@ XI1N DETB DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 
 * ONE-SIDED FILTER
 * The troughs of a large IF cross the threshold for a fraction of each 500 ns period, so the
-* assist waits until IFI has stayed low for about 1 us: one tail unit charges 0.43 pF while DET
+* assist waits until IFI has stayed low for 0.4 to 1 us: one tail unit charges 0.43 pF while DET
 * is high, and XTD empties it within nanoseconds once IFI rises, so the release is not delayed.
 * XI2 is long to limit its current while FLT ramps through it.
 XTL TS ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

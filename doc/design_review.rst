@@ -211,3 +211,33 @@ The released design was read as netlists, benches and records, with ``.noise`` a
      - serious
      - The model multiplies the load's and the pair's currents by 1 - exp(-V_DS / V_k), with both knees fitted to a held-IFI sweep of the drawn core at each corner in the model bench (model note "Verilog-A model notes", failure note "Model IF without headroom"). At tt and 90 mV it reads 0.03 dB above the transistors, which compress by 1.89 dB there. make sweep records IM2 at the IF from tones 2 MHz apart, 22 dB under the wanted response at 10 mV per tone (IIP2 125 mV).
      - rows model_large_signal and model_large_signal_depth (model bench at tt, 90 mV); make large-signal (note "Large-signal record"); make sweep.
+
+Large signals and the faster servo
+----------------------------------
+
+The findings on large signals and on CI's CPU time were answered by a redesigned servo (design note "dc_servo design notes"), a mixer bench that carries the IF response tones, and a model with IF headroom. The redesigned servo was then read by a reviewer who had only the specification, the changed plan and the servo's netlist. Rows for the model's headroom are in the section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The slew assist's detector read IFI itself, so the troughs of a large IF could trip it: at ss_cold in HI, 40 mV of RF moved the IF DC by -9.8 mV and 80 mV by +44.8 mV.
+     - moderate
+     - The assist acts only after IFI has stayed below its threshold for about 1 us (a one-sided filter on its own node, emptied at once when IFI rises). The same -10 mV shift remained with the assist held off, because the servo's OTA rectified the IF swing; an input filter of 2 Mohm cut it (failure note "IF DC at a large RF from the servo OTA"). 40 mV of RF then moves the IF DC by +0.8 mV at ss_cold and +2.7 mV at tt (lab runs of the final servo).
+     - make large-signal (1 to 80 mV at tt and ss_cold, IF DC and extremes); make recovery with 40 mV of RF at ss_cold and ff_hot_high_rc.
+   * - A plain RC at the assist's detector would release it 0.5 to 1.1 us late and drive VB 10 to 100 mV past balance.
+     - serious
+     - The filter is one-sided: a 0.36 uA unit charges 0.43 pF while IFI is low, and an nfet empties it within nanoseconds when IFI rises, and EN drives XAS and XAB together through two inverters. A capacitor on the detector node itself let XAS act long before XAB and overshot IF by 180 to 340 mV (failure note "Slew assist release and overshoot"). A comparator against 0.4 VDD replaces the single-nfet threshold, which released at 0.35 V when hot.
+     - make recovery (LO start and both MODE changes at the CI corners in both ranges, with and without 40 mV of RF); the mixer bench's drift check at every CI corner.
+   * - CI's CPU budget did not add up: the mixer benches settled for 18 us of every 20 us, the IF response ran as its own bench, and at ff_hot_high_rc a window 2.4 us after the 20 mV point still drifted by 1.25 mV.
+     - serious
+     - The servo settles within 9 us (compensation of 16 pF against 41 pF, loop crossover 140 to 250 kHz with the LO off), the mixer bench carries the three IF response tones and takes one 4 us window from 10 us, and the model bench's warm transistor runs settle 3 and 5 us. The faster loop's residue at the IF tilted the band by up to 1.05 dB until the output filter's pole was moved to about 700 kHz (failure note "IF band tilt from a faster servo").
+     - the mixer bench's drift check at 10 to 14 us at every CI corner; row if_flatness; row servo_phase_margin with the loop counted as it runs; the CPU time in the closing notes and the CI log.
+   * - The faster servo's residue at 2 MHz takes up to about 0.13 dB off the transistors' gain at ff_hot, which the model's load did not see, and the model then read 0.98 dB above the transistors there, against the 1 dB of model_agreement.
+     - serious
+     - The model bench counts the servo's loop gain at 2 MHz (LO-off AC, scaled to the LO running) in R_IF and C_IF (model note "Verilog-A model notes"). The error at ff_hot returned to +0.87 dB (model bench, lab run).
+     - row model_agreement at every CI corner.

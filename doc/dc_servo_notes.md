@@ -37,7 +37,7 @@ The servo_loop bench breaks the loop at VB on the LO-off operating point and fin
 When the LO starts from the LO-off operating point, IFI falls to VSS until VB has fallen by 50 to 100 mV. The assist does most of that move:
 
 - A pfet_01v8_lvt comparator (W = 2 um, L = 0.5 um, one tail unit) compares IFI with VTH = 0.4 VDD. Its output DET rises only to the comparator's tail node, near 0.9 V, so an nfet with a tail-unit load makes DETB of it.
-- A one-sided filter follows. While DETB is low, one tail unit charges 0.43 pF (FLT), which reaches the next inverter's threshold about 1 us later; when IFI rises past VTH, DETB rises and an nfet empties FLT within nanoseconds. The troughs of a large IF cross VTH for a fraction of each 500 ns period, so the assist ignores them, while the release keeps the comparator's own timing. A plain RC at the detector would delay the release by 0.5 to 1.1 us and drive VB 10 to 100 mV past balance.
+- A one-sided filter follows. While DETB is low, one tail unit charges 0.43 pF (FLT), which reaches the next inverter's threshold 0.4 us (ff_hot) to 1.0 us (ss_cold) later (LO-start lab runs); when IFI rises past VTH, DETB rises and an nfet empties FLT within nanoseconds. The troughs of a large IF cross VTH for a fraction of each 500 ns period, so the assist ignores them, while the release keeps the comparator's own timing. A plain RC at the detector would delay the release by 0.5 to 1.1 us and drive VB 10 to 100 mV past balance.
 - Two inverters square FLT into EN. EN turns on XAS, three nfet_01v8 of W = 0.42 um and L = 16 um in series that sink 0.5 to 1.3 uA from VBO, and XAB, an nfet_01v8 of W = 5 um that shorts R_X, so that VB ramps at 35 to 90 mV/us without lag through the output filter.
 
 With a single-nfet detector the release came at IFI near 0.35 V when hot, from where the loop needed several microseconds, and with a capacitor on the detector node XAS acted long before XAB (failure note "Slew assist release and overshoot"). An up assist that read the mirror node DA was tried on the first servo and removed: DA has a time constant of about 0.5 us, so the assist engaged late, and at power-up it fought the down assist. Power-up and the change from the LO to the HI range rely on the OTA's own up slew, 12 to 37 mV/us (ota bench below), and their times are in the note "Corners, crossings and recovery".
