@@ -2,7 +2,7 @@
 
 CI runs the whole mixer at tt, ss_cold, ff_hot and two crossings kept as corners: slown_fastp_hot (slow NMOS with fast PMOS, 85 C, 1.7 V, resistors low and capacitors high), where the first circuit's servo failed, and ff_hot_high_rc (fast devices, 85 C, 1.9 V, resistors and capacitors high), where the LO start is slowest. The kit's fs section is slow NMOS with fast PMOS and its sf section the reverse, whatever the library's header says (nfet_01v8 5/0.15 um at 0.9 V: 166 uA in fs, 232 uA in tt, 305 uA in sf), so the corners are named by their skew.
 
-The other crossings live in signoff/crossings/mixer_crossings.toml and run with `make crossings`, outside CI. Every figure below comes from the schematic of ptat_ref and dc_servo with the extracted core, unless the bench instantiates the leaf blocks (lo_driver, shm_core and ota benches, schematic).
+The other crossings live in signoff/crossings/mixer_crossings.toml and run with `make crossings`, outside CI. The block and whole-mixer figures at the crossings below come from the first servo, before its redesign for a 9 us settle, and have not been run again on the redesigned servo. Every figure below comes from the schematic of ptat_ref and dc_servo with the extracted core, unless the bench instantiates the leaf blocks (lo_driver, shm_core and ota benches, schematic).
 
 ## Block benches at the crossings
 
@@ -78,17 +78,17 @@ The LO feedthrough in the LO range is 39.6 dB below the per-gate LO in the worst
 
 ## Recovery
 
-`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges on commit afc3cc4, after the bias rework (signoff sim, extracted core, 240 min of CPU). Settled means that the IF pin stays within 20 mV of mid-supply from then to the end of the segment. The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us; a figure of 100 means it had not settled. The figures before the rework (commit fdf16a2) follow in brackets.
+`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges on commit 7c35dd8, with the redesigned servo (signoff sim, extracted core, outside CI). The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us; its post script takes the IF mean over one IF period, so that a large IF does not count as an error. Settled means that this mean stays within 20 mV of mid-supply from then to the end of the segment, and the 3 mV figure within 3 mV of the segment's final level. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us. The MODE columns give the slower of the two runs (the change from the HI run and the change back from the LO run). The figures of commit afc3cc4, before the redesign, follow in brackets.
 
-| Corner | LO start, HI (us) | LO start, LO (us) | MODE to LO (us) | MODE to HI (us) | Power-up, HI (us) | Power-up, LO (us) |
-|---|---|---|---|---|---|---|
-| tt | 4.1 (3.8) | 3.8 (3.7) | 3.5 (3.5) | 13.2 (11.5) | 67.8 (62.3) | 54.3 (49.7) |
-| ss_cold | 6.9 (6.6) | 5.3 (5.2) | 5.6 (4.3) | 15.2 (14.0) | over 100 (over 100) | over 100 (98.7) |
-| ff_hot | 8.8 (8.5) | 5.8 (5.6) | 5.0 (5.0) | 14.5 (7.0) | 53.4 (36.3) | 43.9 (27.7) |
-| slown_fastp_hot | 6.3 (6.4) | 5.8 (5.8) | 4.7 (4.9) | 10.2 (10.5) | 63.3 (51.1) | 46.7 (39.6) |
-| ff_hot_high_rc | 12.2 (11.6) | 8.6 (8.1) | 7.8 (7.9) | 11.8 (11.7) | 75.2 (57.6) | 57.5 (45.6) |
+| Corner | LO start, HI (us) | LO start, LO (us) | LO start within 3 mV, HI and LO (us) | MODE to LO (us) | MODE to HI (us) | Power-up, HI (us) | Power-up, LO (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.9 (4.1) | 5.1 (3.8) | 6.8, 7.1 | 4.3 (3.5) | 6.7 (13.2) | 42.2 (67.8) | 33.9 (54.3) |
+| ss_cold | 5.5 (6.9) | 5.3 (5.3) | 7.6, 7.7 | 4.5 (5.6) | 8.4 (15.2) | 51.8 (over 100) | 46.8 (over 100) |
+| ff_hot | 4.0 (8.8) | 5.0 (5.8) | 5.6, 6.7 | 4.0 (5.0) | 4.2 (14.5) | 42.6 (53.4) | 34.6 (43.9) |
+| slown_fastp_hot | 5.6 (6.3) | 6.6 (5.8) | 7.3, 8.5 | 5.0 (4.7) | 5.3 (10.2) | 40.4 (63.3) | 32.9 (46.7) |
+| ff_hot_high_rc | 5.0 (12.2) | 6.4 (8.6) | 7.2, 8.7 | 4.4 (7.8) | 6.7 (11.8) | 50.1 (75.2) | 41.2 (57.5) |
 
-- The LO start, which the mixer bench depends on, settles in 3.8 to 12.2 us, slowest with fast devices, hot, at 1.9 V with resistors and capacitors high. C_C was cut to 18 plates so that C_X, which hangs on VBO at the loop's frequencies, leaves the loop as fast as before (design note "Servo filter capacitance in the loop").
-- The change to the LO range uses the assist and settles in 3.5 to 7.8 us. The change to the HI range sends IF toward VDD, where no assist acts, and takes 10.2 to 15.2 us, up to twice as long as before at ff_hot. A MODE change kicks the load halves' gate PG by about 4.5 mV through the range switch (review run of the changed circuit, if_load alone), and the kick now decays with the gate filter's 8 us time constant, so the load current settles with it; the servo follows that tail.
-- Power-up takes 44 to 75 us, and more than 100 us at ss_cold in both ranges. VB starts at 0 V and the OTA raises it at about 6 mV/us there (ota bench), and the 8 us filters on VTAIL, PG and VCAS add about 10 to 20 us at the other corners. This stands in signoff/pending; the wake-up from power-down will need VB preset or lifted and the filters bypassed.
-- Every segment ended within 7.6 mV of mid-supply.
+- The LO start comes within 3 mV of its final level 5.6 to 8.7 us after the LO starts, so the mixer bench's window at 10 us opens on a settled IF at every CI corner. The slowest LO start went from 12.2 to 6.4 us. At tt and at slown_fastp_hot in the LO range the LO start and the change to the LO range take 0.3 to 1.3 us longer than before, because the assist now waits 0.4 to 1 us for IFI to stay low (one-sided filter).
+- The change to the HI range sends IF toward VDD, where no assist acts, and the OTA raises VB at 12 to 37 mV/us with the smaller compensation (ota bench), so it settles in 4.2 to 8.4 us instead of 10.2 to 15.2 us. At ss_cold the loop's undershoot after that move trips the assist once for 0.2 us (lab run with EN saved), and the IF still settles in 8.4 us.
+- Power-up settles in 32.9 to 51.8 us at every corner, also at ss_cold, where it took over 100 us. VB starts at 0 V and the OTA raises it at its own slew; the 8 us bias filters add the rest. At ss_cold the assist fires once, for 0.3 us, at the end of the rise (lab run with EN saved).
+- Every segment ended within 4.1 mV of mid-supply.
