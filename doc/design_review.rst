@@ -243,15 +243,15 @@ The findings on large signals and on CI's CPU time were answered by a redesigned
      - row model_agreement at every CI corner.
    * - Review of the redesigned servo, with a behavioural stand-in for the core at the top of its transconductance (1.5 mS with the LO running): the assist fires again on the loop's own undershoot after an upward move (MODE from LO to HI, power-up), and at ss -40 C it kept firing every 2.85 us.
      - serious in the stand-in
-     - On the transistors the assist fires once per LO start at every CI corner in both ranges (LO-start lab runs, EN counted), once more about 4.5 us after the change from LO to HI at ss_cold, and once at the end of power-up at ss_cold; every recovery ends settled (make recovery on 7c35dd8). The core's transconductance with the LO running is 0.6 to 1.23 mS at the CI corners (servo_loop bench), below the stand-in's. No hold-off was added; a core with more transconductance would need one.
+     - On the transistors the assist fires once per LO start at every CI corner in both ranges (LO-start lab runs, EN counted), once more about 4.5 us after the change from LO to HI at ss_cold, and once at the end of power-up at ss_cold; every recovery ends settled (make recovery on 7c35dd8). The core's transconductance with the LO running is 0.57 to 1.39 mS at the CI corners (servo_loop bench, release run of 28345c7), highest at slown_fastp_hot in HI, where the LO start also fires the assist once. No hold-off was added; a core with more transconductance would need one.
      - make recovery (LO start, both MODE changes, power-up) at the CI corners; the mixer bench's drift check.
    * - The same review: in the stand-in the IF missed 3 mV at 9 us at tt and ff_hot_high_rc in HI (13.7 and 19.1 mV), the window halves differed by 1.2 mV, and the loop kept 40 to 45 degrees with the LO off.
      - serious in the stand-in
-     - Not seen on the transistors: the LO start settles within 3 mV of its final level in 5.6 to 8.7 us (make recovery on 7c35dd8), the mixer window drifts by at most 0.25 mV, and the servo_loop bench gives 49.8 to 59.8 degrees with the LO off (lab runs). The review's loop adds a 2 pF gate load and the higher transconductance.
+     - Not seen on the transistors: the LO start settles within 3 mV of its final level in 5.6 to 8.7 us (make recovery on 7c35dd8), the mixer window drifts by at most 0.25 mV, and the servo_loop bench gives 49.8 to 59.8 degrees with the LO off (release run of 28345c7). The review's loop adds a 2 pF gate load and the higher transconductance.
      - row servo_phase_margin (both margins, every CI corner, both ranges); the mixer bench's drift check; make recovery.
    * - The same review: the OTA's mirror loses accuracy when VB is low, so at ff_hot with VB at 0.2 to 0.3 V the IF offset grows to -14 to -27 mV, and -45 to -52 mV in the worst of 40 mismatch samples.
      - moderate
-     - None. VB sits at 0.47 to 0.68 V at the CI corners with the LO running (mixer bench, vb_v), where the review gives -6 mV; the IF DC over mismatch is held at tt only, as the specification's mismatch run is.
+     - None. VB sits at 0.44 to 0.68 V at the CI corners with the LO running (mixer bench, vb_v, release run of 28345c7), where the review gives -4 to -6 mV; the IF DC over mismatch is held at tt only, as the specification's mismatch run is.
      - row if_dc at every CI corner; row if_dc_mismatch at tt.
    * - The same review: at an IF of 1.5 MHz the input filter passes more of a large swing, and in the stand-in 40 mV of RF moved the IF DC by -12.5 mV at ss_cold.
      - moderate in the stand-in

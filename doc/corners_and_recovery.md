@@ -92,3 +92,12 @@ The LO feedthrough in the LO range is 39.6 dB below the per-gate LO in the worst
 - The change to the HI range sends IF toward VDD, where no assist acts, and the OTA raises VB at 12 to 37 mV/us with the smaller compensation (ota bench), so it settles in 4.2 to 8.4 us instead of 10.2 to 15.2 us. At ss_cold the loop's undershoot after that move trips the assist once for 0.2 us (lab run with EN saved), and the IF still settles in 8.4 us.
 - Power-up settles in 32.9 to 51.8 us at every corner, also at ss_cold, where it took over 100 us. VB starts at 0 V and the OTA raises it at its own slew; the 8 us bias filters add the rest. At ss_cold the assist fires once, for 0.3 us, at the end of the rise (lab run with EN saved).
 - Every segment ended within 4.1 mV of mid-supply.
+
+The same recovery bench with 40 mV of open-circuit RF at 868 MHz (IF swinging by about 0.37 V at 2 MHz) ran at ss_cold and ff_hot_high_rc in the HI range (make recovery on 7c35dd8):
+
+| Corner | LO start (us) | LO start within 3 mV (us) | MODE to LO (us) | MODE to HI (us) | Final IF mean less mid-supply (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 7.0 (5.5 quiet) | 8.0 (7.6 quiet) | 5.0 (3.5 quiet) | 7.3 (8.4 quiet) | +1.2 to +1.9 |
+| ff_hot_high_rc | 5.0 (5.0 quiet) | 6.5 (7.2 quiet) | 4.6 (4.4 quiet) | 6.6 (6.7 quiet) | -1.4 to -2.0 |
+
+The assist ignores the troughs of the large IF and still pulls VB down after the LO start and the change to the LO range. Every recovery settles within 7.3 us, against 12.2 us for the slowest quiet LO start before the redesign; at ss_cold the LO start with 40 mV takes 7.0 us, where the quiet run before the redesign took 6.9 us.

@@ -37,38 +37,41 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
 
 The conversion gain is the IF amplitude at 2 MHz against the RF source's 1 mV peak open-circuit amplitude. Corner figures are the least (min) and greatest (max) over the five CI corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slown_fastp_hot (kit fs: slow NMOS and fast PMOS, 1.7 V, 85 C, resistors low, capacitors high) and ff_hot_high_rc (ff, 1.9 V, 85 C, high). Typical is tt. Mismatch figures come from 20 fixed-seed samples at tt.
 
-Sources. Release run: `signoff run signoff/mixer.toml --release` on commit afc3cc4, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
+Sources. Release run: `signoff run signoff/mixer.toml --release` on commit 28345c7, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, HI | corners | 15.77 (ff_hot) | 18.88 | 19.63 (ss_cold) | dB | release run, extracted core |
-| Conversion gain, HI | mismatch, tt | 18.24 | 18.89 (mean) | 19.70 | dB | release run, extracted core |
-| Conversion gain, LO | corners | 13.91 (ff_hot) | 15.50 | 15.90 (ss_cold) | dB | release run, extracted core |
-| Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.20 | 0.26 (HI) | 0.39 (ff_hot_high_rc, LO) | dB | release run, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 33.8 | 48.0 (mean) | 62.9 | dB | release run, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 61.3 (tt) | 61.3 | 65.7 (ff_hot_high_rc) | dB | release run, extracted core |
-| IF DC less VDD / 2 | corners, both ranges | -3.7 (ff_hot, LO) | -0.3 (HI) | 3.1 (ss_cold, HI) | mV | release run, extracted core |
-| IF DC less VDD / 2, HI | mismatch, tt | -14.0 | -0.9 (mean) | 24.4 | mV | release run, extracted core |
+| Conversion gain, HI | corners | 15.51 (ff_hot) | 18.63 | 19.37 (ss_cold) | dB | release run, extracted core |
+| Conversion gain, HI | mismatch, tt | 17.89 | 18.62 (mean) | 19.43 | dB | release run, extracted core |
+| Conversion gain, LO | corners | 13.68 (ff_hot) | 15.26 | 15.65 (ss_cold) | dB | release run, extracted core |
+| Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.20 | 0.25 (HI) | 0.38 (ff_hot, LO) | dB | release run, mixer bench, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 35.3 | 45.8 (mean) | 71.2 | dB | release run, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 59.8 (tt) | 59.8 | 64.4 (ff_hot_high_rc) | dB | release run, extracted core |
+| IF DC less VDD / 2 | corners, both ranges | -3.3 (ff_hot, LO) | -1.0 (HI) | 1.6 (ss_cold, HI) | mV | release run, extracted core |
+| IF DC less VDD / 2, HI | mismatch, tt | -18.4 | -0.2 (mean) | 21.6 | mV | release run, extracted core |
 | Supply current, HI | corners | 217.8 (ss_cold) | 299.6 | 402.2 (ff_hot) | uA | release run, extracted core |
 | Supply current, LO | corners | 189.7 (ss_cold) | 259.8 | 348.2 (ff_hot) | uA | release run, extracted core |
 | LO at the core gates, per gate, HI | corners | 113.1 (ss_cold) | 157.9 | 210.0 (ff_hot) | mV peak | release run, extracted core |
 | LO at the weaker gate, VB held | tt, ss_cold, ff_hot | 116.2 (ss_cold) | 160.0 | 210.8 (ff_hot) | mV peak | core run, extracted core |
-| Servo phase margin, LO off | corners, both ranges | 68.2 (ff_hot, LO) |  | 74.1 | deg | release run, servo_loop bench |
-| Servo crossover, LO off | corners, both ranges | 56 |  | 103 | kHz | release run, servo_loop bench |
+| Servo phase margin, LO off | corners, both ranges | 49.8 (tt, LO) | 55.0 (HI) | 59.8 (ff_hot_high_rc, HI) | deg | release run, servo_loop bench |
+| Servo phase margin, LO running | corners, both ranges | 53.7 (tt, LO) | 59.1 (HI) | 63.5 (ff_hot_high_rc, HI) | deg | release run, servo_loop bench, LO-off loop scaled by the core's transconductance with the LO running |
+| Servo crossover, LO off | corners, both ranges | 137 (ff_hot_high_rc, HI) | 199 (HI) | 246 (ff_hot, LO) | kHz | release run, servo_loop bench |
+| Servo crossover, LO running | corners, both ranges | 120 (ff_hot_high_rc, HI) | 175 (HI) | 216 (ff_hot, LO) | kHz | as above |
+| IF within 3 mV of its final level after the LO starts | corners, both ranges | 5.6 (ff_hot, HI) | 6.8 (HI) | 8.7 (ff_hot_high_rc, LO) | us | make recovery on 7c35dd8, extracted core |
 | Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | release run, startup bench, schematic |
 | Reference settling, 1 us supply ramp | corners | 1.00 |  | 1.03 | us | release run, startup bench, schematic |
 | RF amplitude at 1 dB compression, HI | corners | 48.4 (slown_fastp_hot) | 62.6 | 73.0 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench (section "Large signals") |
 | Gain compression at 80 mV of RF, HI | tt, ss_cold | 1.45 (tt) |  | 1.71 (ss_cold) | dB | transistors, make large-signal on 5000fbb, extracted core |
 | Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 295 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
 | Input second-order intercept, HI, each tone (869 and 871 MHz, IM2 at 2 MHz) | tt |  | 125 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
-| Model less transistors, HI gain | corners | +0.27 (ss_cold) | +0.35 | +0.85 (ff_hot) | dB | model bench, release run |
-| IF output noise at 2 MHz, HI | corners | 876 (ff_hot) | 950 | 950 (tt) | nV/sqrt(Hz) | noise bench, release run, estimate |
-| Noise figure, double sideband, HI | corners | 24.2 (ss_cold) | 25.6 | 28.0 (ff_hot) | dB | noise bench and mixer bench, release run, estimate |
-| Noise figure, single sideband, HI | corners | 27.2 (ss_cold) | 28.6 | 31.0 (ff_hot) | dB | as above |
+| Model less transistors, HI gain | corners | +0.24 (ss_cold) | +0.34 | +0.88 (ff_hot) | dB | model bench, release run |
+| IF output noise at 2 MHz, HI | corners | 837 (ff_hot) | 909 | 909 (tt) | nV/sqrt(Hz) | noise bench, release run, estimate |
+| Noise figure, double sideband, HI | corners | 24.1 (ss_cold) | 25.5 | 27.9 (ff_hot) | dB | noise bench and mixer bench, release run, estimate |
+| Noise figure, single sideband, HI | corners | 27.1 (ss_cold) | 28.5 | 30.9 (ff_hot) | dB | as above |
 
 The supply-current rows of the specification apply at tt, where the HI range draws 299.6 uA against 400 uA. At ff_hot the PTAT currents are about 1.36 times larger and the HI range draws 402 uA.
 
-The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. A lighter load needs its own capacitance at the IF pin.
+The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. The lighter load was not run again on the redesigned servo, whose release run gives 59.8 dB at tt without mismatch and 35.3 dB in the worst sample with the 0.3 pF load. A lighter load needs its own capacitance at the IF pin.
 
 ## Noise
 
@@ -76,13 +79,13 @@ The noise figures are estimates. ngspice has no periodic noise analysis, so the 
 
 | Corner | IF noise (nV/sqrt(Hz)) | HI gain (dB) | NF, DSB (dB) | NF, SSB (dB) |
 |---|---|---|---|---|
-| tt | 950 | 18.88 | 25.6 | 28.6 |
-| ss_cold | 880 | 19.63 | 24.2 | 27.2 |
-| ff_hot | 876 | 15.77 | 28.0 | 31.0 |
-| slown_fastp_hot | 921 | 18.19 | 26.0 | 29.1 |
-| ff_hot_high_rc | 928 | 16.48 | 27.8 | 30.8 |
+| tt | 909 | 18.63 | 25.5 | 28.5 |
+| ss_cold | 843 | 19.37 | 24.1 | 27.1 |
+| ff_hot | 837 | 15.51 | 27.9 | 30.9 |
+| slown_fastp_hot | 882 | 17.92 | 25.9 | 29.0 |
+| ff_hot_high_rc | 896 | 16.26 | 27.7 | 30.7 |
 
-The largest sources at tt are the two R_B (434 nV/sqrt(Hz) each at the IF pin), the two core devices (393 each, mostly their 1/f noise at L = 0.15 um), the LO tail's own fingers (345 counted with the LO running) and R_X. The bias filters have a 20 kHz corner, so the reference's noise stays out of the IF band, and after a 1 us supply ramp the filtered gates settle within 1 mV in 47 to 61 us (VTAIL) and 63 to 83 us (VCAS) over the CI corners (startup bench, release run).
+The largest sources at tt are the two R_B (421 nV/sqrt(Hz) each at the IF pin), the two core devices (381 each, mostly their 1/f noise at L = 0.15 um), the LO tail's own fingers (330 counted with the LO running) and the servo's R_X (202). The bias filters have a 20 kHz corner, so the reference's noise stays out of the IF band, and after a 1 us supply ramp the filtered gates settle within 1 mV in 47 to 61 us (VTAIL) and 63 to 83 us (VCAS) over the CI corners (startup bench, release run).
 
 ## Operating modes
 
@@ -95,18 +98,20 @@ MODE is static. A change of range steps the PMOS current by half, IF moves towar
 
 ## Recovery
 
-`make recovery` at the five CI corners on commit afc3cc4, extracted core, outside CI (note "Corners, crossings and recovery"). Settled means that IF stays within 20 mV of mid-supply from then on.
+`make recovery` at the five CI corners in both ranges on commit 7c35dd8, extracted core, outside CI (note "Corners, crossings and recovery"). The bench takes the IF mean over one IF period, and settled means that it stays within 20 mV of mid-supply from then on; the 3 mV figure is within 3 mV of the IF's final level.
 
 | Event | Fastest | Slowest | Where slowest |
 |---|---|---|---|
-| LO start, HI | 4.1 us | 12.2 us | ff_hot_high_rc |
-| LO start, LO | 3.8 us | 8.6 us | ff_hot_high_rc |
-| MODE to LO | 3.5 us | 7.8 us | ff_hot_high_rc |
-| MODE to HI | 10.2 us | 15.2 us | ss_cold |
-| Power-up (1 us supply ramp, LO running), HI | 53.4 us | over 100 us | ss_cold |
-| Power-up, LO | 43.9 us | over 100 us | ss_cold |
+| LO start, HI | 4.0 us | 5.6 us | slown_fastp_hot |
+| LO start, LO | 5.0 us | 6.6 us | slown_fastp_hot |
+| LO start to within 3 mV, both ranges | 5.6 us | 8.7 us | ff_hot_high_rc, LO |
+| MODE to LO | 4.0 us | 5.0 us | slown_fastp_hot |
+| MODE to HI | 4.2 us | 8.4 us | ss_cold |
+| Power-up (1 us supply ramp, LO running), HI | 40.4 us | 51.8 us | ss_cold |
+| Power-up, LO | 32.9 us | 46.8 us | ss_cold |
+| LO start with 40 mV of RF, HI | 5.0 us | 7.0 us | ss_cold (ss_cold and ff_hot_high_rc run) |
 
-Power-up at ss_cold is slow because VB starts at 0 V and the servo's OTA raises it at about 6 mV/us there, and the bias filters add 10 to 20 us elsewhere. No specification limit applies, and the figure stands in signoff/pending.
+The servo's slew assist pulls VB down once IFI has stayed below 0.4 VDD for 0.4 to 1 us, so a large IF does not trip it. The change to the HI range and power-up rely on the servo's own up slew. No specification limit applies to these times.
 
 ## Large signals
 

@@ -18,7 +18,7 @@ The servo is a single-stage OTA that compares the IF node IFI with VREF = VDD/2 
 - R_S is 5 Mohm in HI, for a degeneration near 20 and G_m near 0.37 uS. In the LO range the core current and the loop gain halve, and a pfet_01v8 switch (gate on MODE) shorts the middle 2.5 Mohm, which doubles G_m.
 - The mirror load is two series nfet_01v8 of W = 7 um, L = 14 um per side, in moderate inversion so that VB can go down to about 0.2 V. With the 10 um by 20 um devices of the first servo the mirror's pole took about 7 degrees more of the loop's phase at 200 kHz. The smaller devices raise the sigma of the IF offset over 20 mismatch samples at tt from 8.4 to 8.9 mV (servo_loop operating point, LO off, lab run of the servo with a 100 kohm input filter).
 - VREF comes from 970 um of res_high_po to VDD and 970 um to VSS (about 0.9 uA), the lower one tapped at 776 um for VTH = 0.4 VDD. Only gates load them.
-- C_C is four plates of cap_mim_m3_1 at 30 um by 30 um (7.2 pF). C_X hangs on VBO through R_X at the loop's frequencies, so the integrator sees about 16 pF, against 41 pF before. The loop then crosses at 140 to 250 kHz with the LO off, fast enough for the IF to settle within 9 us of the LO start (note "Corners, crossings and recovery").
+- C_C is four plates of cap_mim_m3_1 at 30 um by 30 um (7.2 pF). C_X hangs on VBO through R_X at the loop's frequencies, so the integrator sees about 16 pF, against 41 pF before. The loop then crosses at 137 to 246 kHz with the LO off, fast enough for the IF to settle within 9 us of the LO start (note "Corners, crossings and recovery").
 
 ## Input filter
 
@@ -26,11 +26,11 @@ Above about 1 MHz the degeneration's own distributed capacitance bypasses it, so
 
 ## Output filter
 
-R_X of 56 kohm with C_X of 8.5 pF, and C_C in series with C_X, put a pole near 700 kHz in the loop. The loop's residue at the IF then sits beyond -245 degrees at 1.5 MHz at every corner. The servo changes the IF gain by about -8.7 Re(T) dB, so a residue near -270 degrees barely moves it, while one near -200 degrees lifts the low end of the band (failure note "IF band tilt from a faster servo"). R_X's thermal noise reaches the gates, about 230 nV/sqrt(Hz) at the IF pin at tt (noise bench).
+R_X of 56 kohm with C_X of 8.5 pF, and C_C in series with C_X, put a pole near 700 kHz in the loop. The loop's residue at the IF then sits beyond -245 degrees at 1.5 MHz at every corner. The servo changes the IF gain by about -8.7 Re(T) dB, so a residue near -270 degrees barely moves it, while one near -200 degrees lifts the low end of the band (failure note "IF band tilt from a faster servo"). R_X's thermal noise reaches the gates, 160 to 214 nV/sqrt(Hz) at the IF pin over the CI corners, 202 at tt (noise bench, release run of 28345c7), the largest of the servo's sources.
 
 ## Loop gain with the LO running
 
-The servo_loop bench breaks the loop at VB on the LO-off operating point and finds the return ratio by AC with voltage and current injection. With the LO running the core's transconductance from VB into IFI changes, so the bench also runs the model bench's bias deck in the same range: the transconductance with the LO running is I_tot / (n V_T) with the large-signal slope n at the bias for I_tot, and the LO-off one is the slope of the core current against VB at the LO-off bias for I_tot, both with IFI held at mid-supply. The loop with the LO running is the AC loop scaled by their ratio, because the rest of the loop is the same and the core's path is flat in the loop's band. The ratio is 0.84 to 0.86 at ff_hot (servo_loop lab run), so the two loops differ by less than the notes of the first servo assumed. The bench prints both margins and crossovers, and phase_margin_deg is the lower margin.
+The servo_loop bench breaks the loop at VB on the LO-off operating point and finds the return ratio by AC with voltage and current injection. With the LO running the core's transconductance from VB into IFI changes, so the bench also runs the model bench's bias deck in the same range: the transconductance with the LO running is I_tot / (n V_T) with the large-signal slope n at the bias for I_tot, and the LO-off one is the slope of the core current against VB at the LO-off bias for I_tot, both with IFI held at mid-supply. The loop with the LO running is the AC loop scaled by their ratio, because the rest of the loop is the same and the core's path is flat in the loop's band. The ratio is 0.84 to 0.90 over the CI corners in both ranges, so the two loops differ by less than the notes of the first servo assumed: the loop crosses at 137 to 246 kHz with 49.8 to 59.8 degrees with the LO off, and at 120 to 216 kHz with 53.7 to 63.5 degrees with it running (release run of 28345c7). The bench prints both margins and crossovers, and phase_margin_deg is the lower margin.
 
 ## Slew assist
 
