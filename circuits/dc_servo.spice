@@ -55,18 +55,22 @@ XCA DET IFI CS CS sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=
 XCB CM VTH CS CS sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCM1 CM CM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCM2 DET CM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DET rises only to the comparator's tail node, near 0.9 V, so a tail unit loads the inverter.
-XI1P DETB ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* DET rises only to the comparator's tail node, near 0.9 V, so a weak pfet loads the inverter.
+* Its gate sits on VSS, not on ISV: a tail unit here went in and out of triode each time IF
+* troughs grazed VTH, and the change of its gate charge moved ISV and the OTA's tails with it.
+XI1P DETB VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI1N DETB DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ONE-SIDED FILTER
 * The troughs of a large IF cross the threshold for a fraction of each 500 ns period, so the
 * assist waits until IFI has stayed low for 0.4 to 1 us: one tail unit charges 0.43 pF while DET
 * is high, and XTD empties it within nanoseconds once IFI rises, so the release is not delayed.
+* XTS takes the unit's current while the filter rests, so that the unit stays in saturation.
 * XI2 is long to limit its current while FLT ramps through it.
 XTL TS ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTC FLT DETB TS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTD FLT DETB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS TS DETB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCT FLT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XI2P ENB FLT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI2N ENB FLT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
