@@ -241,6 +241,10 @@ The findings on large signals and on CI's CPU time were answered by a redesigned
      - serious
      - The model bench counts the servo's loop gain at 2 MHz (LO-off AC, scaled to the LO running) in R_IF and C_IF (model note "Verilog-A model notes"). The error at ff_hot returned to +0.87 dB (model bench, lab run).
      - row model_agreement at every CI corner.
+   * - Building the redesigned servo: with 20 mV of RF the IF troughs graze the assist's threshold, and the IF mean kept swinging by 4 to 5 mV with a period of about 3 us at tt, so the large-signal record's 20 mV runs failed the drift check, while 40 and 80 mV did not.
+     - moderate
+     - The detector's inverter load and the timer's source, both mirror units on ISV, went in and out of saturation and moved ISV, which biases the OTA's tails. The load is now a weak pfet with its gate on VSS, and an nfet takes the timer unit's current while the filter rests (failure note "IF wobble when the IF troughs graze the assist's threshold").
+     - make large-signal at 10, 20, 40 and 80 mV at tt and ss_cold.
    * - Review of the redesigned servo, with a behavioural stand-in for the core at the top of its transconductance (1.5 mS with the LO running): the assist fires again on the loop's own undershoot after an upward move (MODE from LO to HI, power-up), and at ss -40 C it kept firing every 2.85 us.
      - serious in the stand-in
      - On the transistors the assist fires once per LO start at every CI corner in both ranges (LO-start lab runs, EN counted), once more about 4.5 us after the change from LO to HI at ss_cold, and once at the end of power-up at ss_cold; every recovery ends settled (make recovery on 7c35dd8). The core's transconductance with the LO running is 0.57 to 1.39 mS at the CI corners (servo_loop bench, release run of 28345c7), highest at slown_fastp_hot in HI, where the LO start also fires the assist once. No hold-off was added; a core with more transconductance would need one.

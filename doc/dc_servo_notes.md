@@ -13,7 +13,7 @@ The servo is a single-stage OTA that compares the IF node IFI with VREF = VDD/2 
 
 ## Sizing
 
-- The ISV diode is seven tail units (pfet_01v8 W = 5 um, L = 20 um, m = 7, mult = 7), and each tail, the comparator's tail, the detector's load and the timer's source are one such unit each, so each carries ISV/7 (0.36 uA at tt, 0.28 uA at ss_cold, 0.43 uA at ff_hot).
+- The ISV diode is seven tail units (pfet_01v8 W = 5 um, L = 20 um, m = 7, mult = 7), and each tail, the comparator's tail and the timer's source are one such unit each, so each carries ISV/7 (0.36 uA at tt, 0.28 uA at ss_cold, 0.43 uA at ff_hot). Every unit on ISV stays in saturation whatever the assist does, because ISV also biases the OTA's tails (failure note "IF wobble when the IF troughs graze the assist's threshold").
 - The input pair is W = 40 um, L = 2 um, each device in its own well with the body at its source, which keeps the tails about 0.25 V of room at ss_cold.
 - R_S is 5 Mohm in HI, for a degeneration near 20 and G_m near 0.37 uS. In the LO range the core current and the loop gain halve, and a pfet_01v8 switch (gate on MODE) shorts the middle 2.5 Mohm, which doubles G_m.
 - The mirror load is two series nfet_01v8 of W = 7 um, L = 14 um per side, in moderate inversion so that VB can go down to about 0.2 V. With the 10 um by 20 um devices of the first servo the mirror's pole took about 7 degrees more of the loop's phase at 200 kHz. The smaller devices raise the sigma of the IF offset over 20 mismatch samples at tt from 8.4 to 8.9 mV (servo_loop operating point, LO off, lab run of the servo with a 100 kohm input filter).
@@ -36,8 +36,8 @@ The servo_loop bench breaks the loop at VB on the LO-off operating point and fin
 
 When the LO starts from the LO-off operating point, IFI falls to VSS until VB has fallen by 50 to 100 mV. The assist does most of that move:
 
-- A pfet_01v8_lvt comparator (W = 2 um, L = 0.5 um, one tail unit) compares IFI with VTH = 0.4 VDD. Its output DET rises only to the comparator's tail node, near 0.9 V, so an nfet with a tail-unit load makes DETB of it.
-- A one-sided filter follows. While DETB is low, one tail unit charges 0.43 pF (FLT), which reaches the next inverter's threshold 0.4 us (ff_hot) to 1.0 us (ss_cold) later (LO-start lab runs); when IFI rises past VTH, DETB rises and an nfet empties FLT within nanoseconds. The troughs of a large IF cross VTH for a fraction of each 500 ns period, so the assist ignores them, while the release keeps the comparator's own timing. A plain RC at the detector would delay the release by 0.5 to 1.1 us and drive VB 10 to 100 mV past balance.
+- A pfet_01v8_lvt comparator (W = 2 um, L = 0.5 um, one tail unit) compares IFI with VTH = 0.4 VDD. Its output DET rises only to the comparator's tail node, near 0.9 V, so an nfet with a weak pfet load (W = 0.42 um, L = 20 um, gate on VSS) makes DETB of it.
+- A one-sided filter follows. While DETB is low, one tail unit charges 0.43 pF (FLT), and while it is high an nfet takes the unit's current to VSS; which reaches the next inverter's threshold 0.4 us (ff_hot) to 1.0 us (ss_cold) later (LO-start lab runs); when IFI rises past VTH, DETB rises and an nfet empties FLT within nanoseconds. The troughs of a large IF cross VTH for a fraction of each 500 ns period, so the assist ignores them, while the release keeps the comparator's own timing. A plain RC at the detector would delay the release by 0.5 to 1.1 us and drive VB 10 to 100 mV past balance.
 - Two inverters square FLT into EN. EN turns on XAS, three nfet_01v8 of W = 0.42 um and L = 16 um in series that sink 0.5 to 1.3 uA from VBO, and XAB, an nfet_01v8 of W = 5 um that shorts R_X, so that VB ramps at 35 to 90 mV/us without lag through the output filter.
 
 With a single-nfet detector the release came at IFI near 0.35 V when hot, from where the loop needed several microseconds, and with a capacitor on the detector node XAS acted long before XAB (failure note "Slew assist release and overshoot"). An up assist that read the mirror node DA was tried on the first servo and removed: DA has a time constant of about 0.5 us, so the assist engaged late, and at power-up it fought the down assist. Power-up and the change from the LO to the HI range rely on the OTA's own up slew, 12 to 37 mV/us (ota bench below), and their times are in the note "Corners, crossings and recovery".
