@@ -227,7 +227,7 @@ The findings on large signals and on CI's CPU time were answered by a redesigned
      - Covered by
    * - The slew assist's detector read IFI itself, so the troughs of a large IF could trip it: at ss_cold in HI, 40 mV of RF moved the IF DC by -9.8 mV and 80 mV by +44.8 mV.
      - moderate
-     - The assist acts only after IFI has stayed below its threshold for about 1 us (a one-sided filter on its own node, emptied at once when IFI rises). The same -10 mV shift remained with the assist held off, because the servo's OTA rectified the IF swing; an input filter of 2 Mohm cut it (failure note "IF DC at a large RF from the servo OTA"). 40 mV of RF then moves the IF DC by +0.8 mV at ss_cold and +2.7 mV at tt (lab runs of the final servo).
+     - The assist acts only after IFI has stayed below its threshold for about 1 us (a one-sided filter on its own node, emptied at once when IFI rises). The same -10 mV shift remained with the assist held off, because the servo's OTA rectified the IF swing; an input filter of 2 Mohm cut it (failure note "IF DC at a large RF from the servo OTA"). 40 mV of RF then moves the IF DC by -1.2 mV at ss_cold and +2.3 mV at tt, and 80 mV by -5.9 and +5.4 mV (make large-signal on b95c392).
      - make large-signal (1 to 80 mV at tt and ss_cold, IF DC and extremes); make recovery with 40 mV of RF at ss_cold and ff_hot_high_rc.
    * - A plain RC at the assist's detector would release it 0.5 to 1.1 us late and drive VB 10 to 100 mV past balance.
      - serious

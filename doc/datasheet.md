@@ -61,7 +61,8 @@ Sources. Release run: `signoff run signoff/mixer.toml --release` on commit 28345
 | Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | release run, startup bench, schematic |
 | Reference settling, 1 us supply ramp | corners | 1.00 |  | 1.03 | us | release run, startup bench, schematic |
 | RF amplitude at 1 dB compression, HI | corners | 48.4 (slown_fastp_hot) | 62.6 | 73.0 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench (section "Large signals") |
-| Gain compression at 80 mV of RF, HI | tt, ss_cold | 1.45 (tt) |  | 1.71 (ss_cold) | dB | transistors, make large-signal on 5000fbb, extracted core |
+| Gain compression at 80 mV of RF, HI | tt, ss_cold | 1.38 (tt) |  | 1.52 (ss_cold) | dB | transistors, make large-signal on b95c392, extracted core |
+| IF DC shift with 40 mV of RF against 1 mV, HI | tt, ss_cold | -1.2 (ss_cold) |  | +2.3 (tt) | mV | as above |
 | Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 295 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
 | Input second-order intercept, HI, each tone (869 and 871 MHz, IM2 at 2 MHz) | tt |  | 125 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
 | Model less transistors, HI gain | corners | +0.24 (ss_cold) | +0.34 | +0.88 (ff_hot) | dB | model bench, release run |
@@ -132,7 +133,7 @@ The model compresses about 0.3 dB more than the transistors at 80 to 90 mV. At s
 
 The second-order response is strong. The RF reaches both gates in phase, so two RF tones 2 MHz apart move the pair's mean current at their difference, which lands on the IF directly. The IM2 at the IF is 22 dB under the wanted response with 10 mV per tone, and the input second-order intercept (125 mV per tone) is lower than the third-order one (295 mV). A receiver has to keep blockers 2 MHz apart (or any pair that differs by the IF) well under these levels, or filter them ahead of the mixer.
 
-At ss_cold, 80 mV of RF also moves the IF's mean to 44.8 mV above mid-supply (make large-signal on 5000fbb), where the IFI troughs reach the range in which the servo's slew assist acts (note "IF DC at a large RF"). At tt the mean stays within +4.5 mV up to 80 mV.
+The servo holds the IF's mean near mid-supply with a large IF: against its value at 1 mV of RF it moves by -1.2 mV at ss_cold and +2.3 mV at tt with 40 mV, and by -5.9 and +5.4 mV with 80 mV (make large-signal on b95c392). Before the servo's redesign 80 mV moved it by +44.8 mV at ss_cold, because the IFI troughs tripped the slew assist (note "IF DC at a large RF").
 
 ## Model
 

@@ -22,7 +22,7 @@ The servo is a single-stage OTA that compares the IF node IFI with VREF = VDD/2 
 
 ## Input filter
 
-Above about 1 MHz the degeneration's own distributed capacitance bypasses it, so an IF swing at 2 MHz reaches the input pair's gate-source voltage, and the exponential pair's mean current grows with it. With 40 mV of RF the IF swings by about 0.37 V, and the OTA's mean output moved by 8 nA at ss_cold, which shifted the IF DC by -10 mV (failure note "IF DC at a large RF from the servo OTA"). R_IN of 2 Mohm into the input gate's capacitance filters the swing before the pair. It loads IFI by about 0.2 dB of gain, and a lower resistance with a MIM capacitor loaded it by several dB.
+Above about 1 MHz the degeneration's own distributed capacitance bypasses it, so an IF swing at 2 MHz reaches the input pair's gate-source voltage, and the exponential pair's mean current grows with it. With 40 mV of RF the IF swings by about 0.37 V, and the OTA's mean output moved by 8 nA at ss_cold, which shifted the IF DC by -10 mV (failure note "IF DC at a large RF from the servo OTA"). With the filter the shift is -1.2 mV at ss_cold and +2.3 mV at tt (make large-signal on b95c392). R_IN of 2 Mohm into the input gate's capacitance filters the swing before the pair. It loads IFI by about 0.2 dB of gain, and a lower resistance with a MIM capacitor loaded it by several dB.
 
 ## Output filter
 
