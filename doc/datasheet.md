@@ -37,20 +37,20 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
 
 The conversion gain is the IF amplitude at 2 MHz against the RF source's 1 mV peak open-circuit amplitude. Corner figures are the least (min) and greatest (max) over the five CI corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slown_fastp_hot (kit fs: slow NMOS and fast PMOS, 1.7 V, 85 C, resistors low, capacitors high) and ff_hot_high_rc (ff, 1.9 V, 85 C, high). Typical is tt. Mismatch figures come from 20 fixed-seed samples at tt.
 
-Sources. Release run: `signoff run signoff/mixer.toml --release` on commit 28345c7, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on the same commit, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
+Sources. Release run: `signoff run signoff/mixer.toml --release` on commit fbe3624, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on commit 28345c7, whose drawn core and configuration are those of fbe3624, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Conversion gain, HI | corners | 15.51 (ff_hot) | 18.63 | 19.37 (ss_cold) | dB | release run, extracted core |
-| Conversion gain, HI | mismatch, tt | 17.89 | 18.62 (mean) | 19.43 | dB | release run, extracted core |
+| Conversion gain, HI | mismatch, tt | 17.88 | 18.60 (mean) | 19.55 | dB | release run, extracted core |
 | Conversion gain, LO | corners | 13.68 (ff_hot) | 15.26 | 15.65 (ss_cold) | dB | release run, extracted core |
 | Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.20 | 0.25 (HI) | 0.38 (ff_hot, LO) | dB | release run, mixer bench, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 35.3 | 45.8 (mean) | 71.2 | dB | release run, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 31.6 | 45.8 (mean) | 61.6 | dB | release run, extracted core |
 | 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 59.8 (tt) | 59.8 | 64.4 (ff_hot_high_rc) | dB | release run, extracted core |
-| IF DC less VDD / 2 | corners, both ranges | -3.3 (ff_hot, LO) | -1.0 (HI) | 1.6 (ss_cold, HI) | mV | release run, extracted core |
-| IF DC less VDD / 2, HI | mismatch, tt | -18.4 | -0.2 (mean) | 21.6 | mV | release run, extracted core |
-| Supply current, HI | corners | 217.8 (ss_cold) | 299.6 | 402.2 (ff_hot) | uA | release run, extracted core |
-| Supply current, LO | corners | 189.7 (ss_cold) | 259.8 | 348.2 (ff_hot) | uA | release run, extracted core |
+| IF DC less VDD / 2 | corners, both ranges | -3.3 (ff_hot, LO) | -0.9 (HI) | 1.6 (ss_cold, HI) | mV | release run, extracted core |
+| IF DC less VDD / 2, HI | mismatch, tt | -18.3 | -0.2 (mean) | 21.5 | mV | release run, extracted core |
+| Supply current, HI | corners | 218.1 (ss_cold) | 300.0 | 402.7 (ff_hot) | uA | release run, extracted core |
+| Supply current, LO | corners | 190.0 (ss_cold) | 260.2 | 348.7 (ff_hot) | uA | release run, extracted core |
 | LO at the core gates, per gate, HI | corners | 113.1 (ss_cold) | 157.9 | 210.0 (ff_hot) | mV peak | release run, extracted core |
 | LO at the weaker gate, VB held | tt, ss_cold, ff_hot | 116.2 (ss_cold) | 160.0 | 210.8 (ff_hot) | mV peak | core run, extracted core |
 | Servo phase margin, LO off | corners, both ranges | 49.8 (tt, LO) | 55.0 (HI) | 59.8 (ff_hot_high_rc, HI) | deg | release run, servo_loop bench |
@@ -70,9 +70,9 @@ Sources. Release run: `signoff run signoff/mixer.toml --release` on commit 28345
 | Noise figure, double sideband, HI | corners | 24.1 (ss_cold) | 25.5 | 27.9 (ff_hot) | dB | noise bench and mixer bench, release run, estimate |
 | Noise figure, single sideband, HI | corners | 27.1 (ss_cold) | 28.5 | 30.9 (ff_hot) | dB | as above |
 
-The supply-current rows of the specification apply at tt, where the HI range draws 299.6 uA against 400 uA. At ff_hot the PTAT currents are about 1.36 times larger and the HI range draws 402 uA.
+The supply-current rows of the specification apply at tt, where the HI range draws 300.0 uA against 400 uA. At ff_hot the PTAT currents are about 1.36 times larger and the HI range draws 403 uA.
 
-The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. The lighter load was not run again on the redesigned servo, whose release run gives 59.8 dB at tt without mismatch and 35.3 dB in the worst sample with the 0.3 pF load. A lighter load needs its own capacitance at the IF pin.
+The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. The lighter load was not run again on the redesigned servo, whose release run gives 59.8 dB at tt without mismatch and 31.6 dB in the worst sample with the 0.3 pF load. A lighter load needs its own capacitance at the IF pin.
 
 ## Noise
 
