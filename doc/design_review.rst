@@ -236,7 +236,7 @@ The findings on large signals and on CI's CPU time were answered by a redesigned
    * - CI's CPU budget did not add up: the mixer benches settled for 18 us of every 20 us, the IF response ran as its own bench, and at ff_hot_high_rc a window 2.4 us after the 20 mV point still drifted by 1.25 mV.
      - serious
      - The servo settles within 9 us (compensation of 16 pF against 41 pF, loop crossover 140 to 250 kHz with the LO off), the mixer bench carries the three IF response tones and takes one 4 us window from 10 us, and the model bench's warm transistor runs settle 3 and 5 us. The faster loop's residue at the IF tilted the band by up to 1.05 dB until the output filter's pole was moved to about 700 kHz (failure note "IF band tilt from a faster servo").
-     - the mixer bench's drift check at 10 to 14 us at every CI corner; row if_flatness; row servo_phase_margin with the loop counted as it runs; the CPU time in the closing notes and the CI log.
+     - the mixer bench's drift check at 10 to 14 us at every CI corner; row if_flatness; row servo_phase_margin with the loop counted as it runs; the CPU time in the CI log. A clean clone of 3c66d9e took 25 min 20 s on 8 cores and 129.4 min of user and 1.9 min of system CPU, against 133.9 and 1.5 min before: the 100 minutes aimed at were not reached. The mixer runs took 74.7 min of ngspice analysis; the servo's detector doubled the servo's device count, which costs about 26 % more per time point (tt, 3 runs side by side), and the model and servo_loop benches grew.
    * - The faster servo's residue at 2 MHz takes up to about 0.13 dB off the transistors' gain at ff_hot, which the model's load did not see, and the model then read 0.98 dB above the transistors there, against the 1 dB of model_agreement.
      - serious
      - The model bench counts the servo's loop gain at 2 MHz (LO-off AC, scaled to the LO running) in R_IF and C_IF (model note "Verilog-A model notes"). The error at ff_hot returned to +0.87 dB (model bench, lab run).

@@ -78,7 +78,7 @@ The LO feedthrough in the LO range is 39.6 dB below the per-gate LO in the worst
 
 ## Recovery
 
-`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges on commit 7c35dd8, with the redesigned servo (signoff sim, extracted core, outside CI). The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us; its post script takes the IF mean over one IF period, so that a large IF does not count as an error. Settled means that this mean stays within 20 mV of mid-supply from then to the end of the segment, and the 3 mV figure within 3 mV of the segment's final level. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us. The MODE columns give the slower of the two runs (the change from the HI run and the change back from the LO run). The figures of commit afc3cc4, before the redesign, follow in brackets.
+`make recovery` ran the recovery and powerup benches at the five CI corners in both ranges on commit 7c35dd8, with the redesigned servo (signoff sim, extracted core, outside CI). The detector's inverter load and the timer's idle path changed after it (commit fbe3624); the LO start on that circuit was run again at tt, ss_cold and ff_hot_high_rc in HI (lab runs), where IF came within 0.6 mV of its final level by 9 us and the window drifted by at most 0.2 mV as before, but the table below was not run again. The recovery bench starts the LO at 0 from the LO-off operating point, changes to the other range at 30 us and back at 60 us; its post script takes the IF mean over one IF period, so that a large IF does not count as an error. Settled means that this mean stays within 20 mV of mid-supply from then to the end of the segment, and the 3 mV figure within 3 mV of the segment's final level. The powerup bench ramps the supply in 1 us with the LO running and runs for 100 us. The MODE columns give the slower of the two runs (the change from the HI run and the change back from the LO run). The figures of commit afc3cc4, before the redesign, follow in brackets.
 
 | Corner | LO start, HI (us) | LO start, LO (us) | LO start within 3 mV, HI and LO (us) | MODE to LO (us) | MODE to HI (us) | Power-up, HI (us) | Power-up, LO (us) |
 |---|---|---|---|---|---|---|---|

@@ -60,7 +60,7 @@ Sources. Release run: `signoff run signoff/mixer.toml --release` on commit fbe36
 | IF within 3 mV of its final level after the LO starts | corners, both ranges | 5.6 (ff_hot, HI) | 6.8 (HI) | 8.7 (ff_hot_high_rc, LO) | us | make recovery on 7c35dd8, extracted core |
 | Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | release run, startup bench, schematic |
 | Reference settling, 1 us supply ramp | corners | 1.00 |  | 1.03 | us | release run, startup bench, schematic |
-| RF amplitude at 1 dB compression, HI | corners | 48.4 (slown_fastp_hot) | 62.6 | 73.0 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench (section "Large signals") |
+| RF amplitude at 1 dB compression, HI | corners | 50.7 (slown_fastp_hot) | 65.2 | 75.0 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench, release run |
 | Gain compression at 80 mV of RF, HI | tt, ss_cold | 1.38 (tt) |  | 1.52 (ss_cold) | dB | transistors, make large-signal on b95c392, extracted core |
 | IF DC shift with 40 mV of RF against 1 mV, HI | tt, ss_cold | -1.2 (ss_cold) |  | +2.3 (tt) | mV | as above |
 | Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 295 |  | mV peak | model with the IF limit, make sweep on 2e15fde |

@@ -44,7 +44,7 @@ With a single-nfet detector the release came at IFI near 0.35 V when hot, from w
 
 ## Results
 
-The ota bench (benches/ota.sp) through `signoff sim` at the CI corners, schematic, on the redesigned servo. Slew is the VB slope from 3 to 13 us with IFI stepped 0.5 V from VDD/2, and the rail slew the same with IFI at VSS or VDD. ifi_error is the IFI error of a closed loop around a linear stand-in of the core with VB near 0.45 V.
+The ota bench (benches/ota.sp) through `signoff sim` at the CI corners, schematic, on the redesigned servo before the detector's last change (commit 28345c7's circuit). Slew is the VB slope from 3 to 13 us with IFI stepped 0.5 V from VDD/2, and the rail slew the same with IFI at VSS or VDD. ifi_error is the IFI error of a closed loop around a linear stand-in of the core with VB near 0.45 V.
 
 | Figure | tt | ss_cold | ff_hot | slown_fastp_hot | ff_hot_high_rc |
 |---|---|---|---|---|---|
