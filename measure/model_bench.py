@@ -82,6 +82,13 @@ def printed(log, names):
     return values
 
 
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
 def compile_model(folder):
     target = folder / "shm_pair.osdi"
     result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(target)], capture_output=True, text=True)
@@ -119,12 +126,9 @@ def servo_residue(folder, tokens, log):
     the core's transconductance scaled to its value with the LO running (bias.sp)."""
     import servo_loop  # it takes its decks from this module
 
-    values = printed(log, ["itot", "vt", "n_slope", "g_off"])
-    if not values["g_off"] > 0:
-        raise BenchError(f"the LO-off core transconductance {values['g_off']:g} S is not positive")
+    g_running, g_off = servo_loop.core_transconductances(log)
     _, loop = servo_loop.loop_gain(folder, tokens)
-    ratio = values["itot"] / (values["n_slope"] * values["vt"]) / values["g_off"]
-    return ratio * servo_loop.loop_at(loop["frequency"], loop["loop_db"], loop["loop_phase"], F_IF)
+    return g_running / g_off * servo_loop.loop_at(loop["frequency"], loop["loop_db"], loop["loop_phase"], F_IF)
 
 
 def read_blocks(folder, log, offset, residue=0.0):

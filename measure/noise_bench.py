@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from mixer_post import analysis_seconds  # noqa: E402
-from model_bench import BIAS_FIGURES, BenchError, bias_point, printed, run_spice, warm_start, write_deck  # noqa: E402
+from model_bench import BIAS_FIGURES, BenchError, bias_point, environment, printed, run_spice, warm_start, write_deck  # noqa: E402
 from spectrum import WaveformError, check_window, phasor, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -339,13 +339,6 @@ def write_noise_deck(template, folder, tokens):
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def main():

@@ -1,12 +1,11 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_bench import BenchError, bias_point, printed, run_spice, write_deck  # noqa: E402
+from model_bench import BenchError, bias_point, environment, printed, run_spice, write_deck  # noqa: E402
 from spectrum import WaveformError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,17 +63,19 @@ def loop_at(frequency, loop_db, loop_phase, target):
     return 10 ** (level / 20) * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
 
 
+def core_transconductances(log):
+    """The core's transconductance from VB into the held IFI with the LO running, I_tot / (n V_T),
+    and with it off, from the bias deck's log."""
+    values = printed(log, ["itot", "vt", "n_slope", "g_off"])
+    if not values["g_off"] > 0:
+        raise BenchError(f"the LO-off core transconductance {values['g_off']:g} S is not positive")
+    return values["itot"] / (values["n_slope"] * values["vt"]), values["g_off"]
+
+
 def loop_gain(folder, tokens):
     """Operating-point figures and the loop gain against frequency from the LO-off AC run."""
     log = run_spice(write_deck("servo_loop.sp", folder, dict({"HI": "1"}, **tokens), ROOT / "benches"), folder)
     return printed(log, OP_FIGURES), read_wrdata(folder / "loop.txt", ["frequency", "loop_db", "loop_phase"])
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def main():
@@ -91,15 +92,12 @@ def main():
     op, loop = loop_gain(folder, tokens)
 
     # CORE TRANSCONDUCTANCE WITH THE LO RUNNING AND OFF
-    bias = printed(bias_point(folder, tokens), ["itot", "vt", "n_slope", "g_off"])
-    if not bias["g_off"] > 0:
-        raise BenchError(f"the LO-off core transconductance {bias['g_off']:g} S is not positive")
-    g_running = bias["itot"] / (bias["n_slope"] * bias["vt"])
+    g_running, g_off = core_transconductances(bias_point(folder, tokens))
 
-    figures = margins(loop["frequency"], loop["loop_db"], loop["loop_phase"], g_running / bias["g_off"])
+    figures = margins(loop["frequency"], loop["loop_db"], loop["loop_phase"], g_running / g_off)
     figures.update(op)
     figures["g_running_us"] = g_running * 1e6
-    figures["g_off_us"] = bias["g_off"] * 1e6
+    figures["g_off_us"] = g_off * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
