@@ -86,18 +86,19 @@ def drift(time, values, grid=GRID):
     return mean(time[half:], values[half:], grid) - mean(time[: half + 1], values[: half + 1], grid)
 
 
-def settled_if(time, v_if, length=WINDOW, grid=GRID):
-    """The IF mean must not drift by more than DRIFT_LIMIT between the window's halves."""
+def settled_if(time, v_if, length=WINDOW, grid=GRID, half_grid=None):
+    """The IF mean must not drift by more than DRIFT_LIMIT between the window's halves, which
+    span whole periods of half_grid (grid unless given)."""
     check_window(time, length, grid)
-    change = drift(time, v_if, grid)
+    change = drift(time, v_if, half_grid or grid)
     if abs(change) > DRIFT_LIMIT:
         raise WaveformError(f"the IF mean drifts by {change * 1e3:.3f} mV across the window; the servo has not settled")
     return change
 
 
-def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd, length=WINDOW, grid=GRID):
+def mixer_figures(time, v_if, v_g1, v_g2, i_vdd, vdd, length=WINDOW, grid=GRID, half_grid=None):
     """Figures of one window of a whole-mixer transient, gain_db at the 2 MHz IF."""
-    change = settled_if(time, v_if, length, grid)
+    change = settled_if(time, v_if, length, grid, half_grid)
     if_tone = tone(time, v_if, F_IF, grid)
     lo_at_if = tone(time, v_if, F_LO, grid)
     lo_at_gate1 = tone(time, v_g1, F_LO, grid)
