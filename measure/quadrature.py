@@ -5,13 +5,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spectrum import F_IF, GRID, WaveformError, mixer_figures, phasor, read_wrdata  # noqa: E402
+from spectrum import F_IF, F_LO, F_RF, GRID, RF_AMPLITUDE, WaveformError, fitted_phasor, mixer_figures, read_wrdata  # noqa: E402
 
 COLUMNS = ["time", "if_i", "if_q", "gate1_i", "gate2_i", "gate1_q", "gate2_q", "supply"]
 
 QUADRATURE_WINDOW = 1e-6  # whole periods of 1 MHz, so of 2, 433 and 868 MHz too
 HALF_GRID = F_IF  # each half of 0.5 us holds whole periods of the IF only
 IRR_CEILING_DB = 200.0
+RESIDUES = (F_LO, 2 * F_LO, F_RF)  # fitted beside the IF, so that the baseline leaves them alone
 
 
 # IMAGE REJECTION
@@ -49,16 +50,21 @@ def quadrature_figures(time, v_if_i, v_if_q, v_gate1_i, v_gate2_i, v_gate1_q, v_
     channel_i = channel_figures("I", time, v_if_i, v_gate1_i, v_gate2_i, i_vdd, vdd)
     channel_q = channel_figures("Q", time, v_if_q, v_gate1_q, v_gate2_q, i_vdd, vdd)
 
-    relative = phasor(time, v_if_q, F_IF) / phasor(time, v_if_i, F_IF)
+    # Both IF phasors are fitted over a quadratic baseline, which the servo's last trim leaves.
+    phasor_i = fitted_phasor(time, v_if_i, F_IF, others=RESIDUES)
+    phasor_q = fitted_phasor(time, v_if_q, F_IF, others=RESIDUES)
+    if phasor_i == 0 or phasor_q == 0:
+        raise WaveformError("an IF phasor is exactly zero")
+    relative = phasor_q / phasor_i
     ratio = abs(relative)
     phase_error = wrapped_degrees(np.degrees(np.angle(relative)) + 90.0)
 
     if_dc_i = channel_i["if_dc_mv"]
     if_dc_q = channel_q["if_dc_mv"]
     return {
-        "gain_i_db": channel_i["gain_db"],
-        "gain_q_db": channel_q["gain_db"],
-        "gain_db": min(channel_i["gain_db"], channel_q["gain_db"]),
+        "gain_i_db": 20 * np.log10(abs(phasor_i) / RF_AMPLITUDE),
+        "gain_q_db": 20 * np.log10(abs(phasor_q) / RF_AMPLITUDE),
+        "gain_db": 20 * np.log10(min(abs(phasor_i), abs(phasor_q)) / RF_AMPLITUDE),
         "gain_ratio_db": 20 * np.log10(ratio),
         "phase_error_deg": phase_error,
         "image_rejection_db": image_rejection_db(ratio, phase_error),

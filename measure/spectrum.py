@@ -68,6 +68,28 @@ def phasor(time, values, frequency, grid=GRID):
     return scale * np.dot(samples, turn) / len(samples)
 
 
+def fitted_phasor(time, values, frequency, grid=GRID, order=2, others=()):
+    """Complex amplitude of one tone, as phasor() gives it, fitted by least squares together with
+    a polynomial baseline of the given order and the tones at the other frequencies, which the
+    baseline would otherwise pick up in part. A DFT over two IF periods reads a settling IF mean
+    into the IF bin: a drift of 0.3 mV across the window moved the phase by 0.3 degrees."""
+    check_window(time, length=0, grid=grid)
+    time = np.asarray(time[:-1], dtype=float)
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise WaveformError("the window has no length")
+    scaled = (time - time.mean()) / span
+    columns = [scaled**power for power in range(order + 1)]
+    for other in others:
+        columns += [np.cos(2 * np.pi * other * time), np.sin(2 * np.pi * other * time)]
+    angle = 2 * np.pi * frequency * time
+    basis = np.column_stack(columns + [np.cos(angle), np.sin(angle)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, np.asarray(values[:-1], dtype=float), rcond=None)
+    if rank < basis.shape[1]:
+        raise WaveformError(f"the window cannot separate {frequency:g} Hz from its baseline")
+    return complex(coefficients[-2], -coefficients[-1])
+
+
 def tone(time, values, frequency, grid=GRID):
     """Peak amplitude of one tone."""
     return abs(phasor(time, values, frequency, grid))

@@ -347,3 +347,33 @@ def test_main_fails_without_a_supply_voltage(tmp_path):
     write_window(tmp_path, window(grid()))
     assert run_main(tmp_path, vdd=None).returncode != 0
     assert run_main(tmp_path, vdd="high").returncode != 0
+
+
+# SETTLING BASELINE
+def test_settling_mean_leaves_the_fitted_phase_alone():
+    # 0.8 mV of settling with a bend, under the 1 mV drift limit, on the I channel only
+    time = grid()
+    columns = list(window(time, lag_deg=91.0))
+    span = (time - time[0]) / (time[-1] - time[0])
+    columns[1] = columns[1] + 0.8e-3 * span - 0.3e-3 * span**2
+    figures = quadrature_figures(*columns, VDD)
+    assert figures["phase_error_deg"] == pytest.approx(-1.0, abs=1e-4)
+    assert figures["gain_ratio_db"] == pytest.approx(0.0, abs=1e-5)
+    # a DFT over the same two IF periods misreads it
+    plain = spectrum.phasor(time, columns[2], spectrum.F_IF) / spectrum.phasor(time, columns[1], spectrum.F_IF)
+    assert abs(np.degrees(np.angle(plain)) + 90.0 + 1.0) > 0.3
+
+
+def test_fitted_phasor_agrees_with_the_dft_on_a_clean_tone():
+    time = grid()
+    values = 0.9 + sine(time, 3e-3, spectrum.F_IF, -65.0)
+    fitted = spectrum.fitted_phasor(time, values, spectrum.F_IF)
+    assert abs(fitted) == pytest.approx(3e-3, rel=1e-9)
+    assert np.degrees(np.angle(fitted)) == pytest.approx(-65.0, abs=1e-7)
+    assert fitted == pytest.approx(spectrum.phasor(time, values, spectrum.F_IF), abs=1e-12)
+
+
+def test_fitted_phasor_needs_a_window_of_whole_periods():
+    time = grid(length=0.9e-6)
+    with pytest.raises(WaveformError):
+        spectrum.fitted_phasor(time, sine(time, 1e-3, spectrum.F_IF), spectrum.F_IF)
