@@ -15,12 +15,14 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-.PHONY: help mode typ corners mc blocks noise noise-figure crossings recovery large-signal draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
+.PHONY: help mode typ corners mc iq mc-iq blocks noise noise-figure crossings recovery large-signal draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
 
 help:
 	@echo "make typ MODE=HI|LO   whole mixer at typical (about 2 minutes of CPU)"
 	@echo "make corners          whole mixer with its IF response at the CI corners, both ranges"
 	@echo "make mc MODE=HI|LO    whole mixer over 20 fixed-seed mismatch samples at typical"
+	@echo "make iq MODE=HI|LO    quadrature mixer at typical (about 2 minutes of CPU)"
+	@echo "make mc-iq            quadrature mixer over 10 fixed-seed mismatch samples at typical, HI"
 	@echo "make blocks           block benches at typical"
 	@echo "make noise            noise bench at the CI corners, HI range (about 1 minute of CPU each)"
 	@echo "make crossings        block benches and the whole mixer at the crossings (hours of CPU)"
@@ -49,6 +51,12 @@ corners: extract
 
 mc: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 20 --out build/sim/mc_$(MODE)
+
+iq: mode extract
+	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at hi=$(HI_VALUE) --samples 0 --out build/sim/iq_$(MODE)
+
+mc-iq: extract
+	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at hi=1 --samples 10 --out build/sim/mc_iq
 
 blocks:
 	-$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp_us=1 --out build/sim/startup

@@ -213,7 +213,7 @@ RESISTOR_COLUMN = re.compile(r"onoise_r\.(.+)\.r[a-z0-9]+(_thermal|_1overf)?$")
 BENCH_COLUMN = re.compile(r"onoise_[a-z][a-z0-9]*(_thermal|_1overf)?$")
 
 
-def read_noise(path, frequency=F_NOISE):
+def read_noise(path, frequency=F_NOISE, ip_instances=IP_INSTANCES):
     """Total output noise and each instance's noise power at one frequency of a wrdata file of the
     noise plot. Each instance sums the finest parts it has (.id, .1overf, _thermal ...) in power."""
     path = Path(path)
@@ -238,7 +238,7 @@ def read_noise(path, frequency=F_NOISE):
             continue
         value = float(columns[name][row])
         match = MOS_COLUMN.match(name) or RESISTOR_COLUMN.match(name)
-        if match and match.group(1).split(".")[0] in IP_INSTANCES:
+        if match and match.group(1).split(".")[0] in ip_instances:
             instances[match.group(1)] = instances.get(match.group(1), 0.0) + value**2
         elif match or BENCH_COLUMN.match(name):
             bench += value**2
