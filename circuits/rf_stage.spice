@@ -34,7 +34,7 @@ XRHP OUT VSS VSS sky130_fd_pr__res_high_po W=1.41 L=55
 
 * BIAS
 * IB flows through R_C (16.9 kohm) into the replica XMR with R_SR (107 kohm) in its source, so
-* that V_G less Vgs(M1) across R_S sets the current near 15 x IB. R_C lifts the cascode gate IB
+* that V_G less Vgs(M1) across R_S sets the current near 16 x IB. R_C lifts the cascode gate IB
 * above V_G. A power-down switch can go in series with R_SR.
 XCVC IB VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XRC IB VG VSS sky130_fd_pr__res_high_po W=0.35 L=16
