@@ -1,15 +1,15 @@
 .subckt menhalflo_iq VDD VSS RF LOIP LOIN LOQP LOQN MODE IF_I IF_Q
 
 * BIAS
-* One reference for both channels. Both LO tails and both RF stages sit on its one filtered VTAIL,
-* and both cores' ILD pins are tied, so that the two channels' load halves take their gate from one
-* node and the reference's own mismatch cancels in the ratio of the channels.
+* One reference for both channels. Both LO tails and both RF stages' bias copies sit on its one
+* filtered VTAIL, and both cores' ILD pins are tied, so that the two channels' load halves take
+* their gate from one node and the reference's own mismatch cancels in the ratio of the channels.
 Xref VDD VSS VTAIL ILD ISVI VCAS ptat_ref
-Xbias VSS VTAIL ILD ISVQ iq_bias
+Xbias VDD VSS VTAIL ILD ISVQ IBI IBQ iq_bias
 
 * RF STAGES
-Xrfi VDD VSS RF VTAIL RFI rf_stage
-Xrfq VDD VSS RF VTAIL RFQ rf_stage
+Xrfi VDD VSS RF IBI RFI rf_stage
+Xrfq VDD VSS RF IBQ RFQ rf_stage
 
 * I CHANNEL, LO AT 0 AND 180 DEGREES
 Xservoi VDD VSS ISVI IFII VBI MODE dc_servo
@@ -23,13 +23,13 @@ Xwires VSS RF RFI RFQ IFII IFIQ IF_I IF_Q VBI VBQ LOIP LOIN LOQP LOQN VTAIL ILD 
 .ends menhalflo_iq
 
 * WIRE LOADS
-* Estimates for the wires outside the drawn cores: the RF pin to both stages and each stage to its
-* core, IFI to each servo, the IF pins, VB to each core, the four LO pins, and the shared bias nets,
-* which run between the channels.
+* Estimates for the wires outside the drawn cores: the RF pin to both stages with the bottom plates
+* of both C_IN (0.04 fF/um2), each stage to its core, IFI to each servo, the IF pins, VB to each
+* core, the four LO pins, and the shared bias nets, which run between the channels.
 .subckt iq_wire_loads VSS RF RFI RFQ IFII IFIQ IF_I IF_Q VBI VBQ LOIP LOIN LOQP LOQN VTAIL ILD VCAS
-CRF RF VSS 10f
-CRFI RFI VSS 5f
-CRFQ RFQ VSS 5f
+CRF RF VSS 42f
+CRFI RFI VSS 10f
+CRFQ RFQ VSS 10f
 CIFII IFII VSS 10f
 CIFIQ IFIQ VSS 10f
 CIFI IF_I VSS 10f
