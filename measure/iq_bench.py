@@ -9,7 +9,7 @@ from spectrum import RF_AMPLITUDE, WaveformError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "iq"
-SETTLE = 3e-6  # from the warm start; each servo trims its channel's own offset
+SETTLE = 4e-6  # from the warm start the IF first overshoots by about 4 mV (ss_cold), which the drift check sees at 3 us
 WINDOW = 1e-6  # whole periods of 1 MHz, halves of whole 2 MHz periods for the drift check
 OP_FIGURES = ["vbi_op", "vbq_op", "ifii_op", "ifiq_op"]
 
