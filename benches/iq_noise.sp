@@ -35,6 +35,12 @@ wrdata noise_i.txt all
 noise v(if_q) vrf lin 3 1.9meg 2.1meg 1
 setplot noise3
 wrdata noise_q.txt all
+
+* RF STAGE AT 868 MHZ
+* referred to the open-circuit RF source, at the I stage's output
+noise v(xdut.rfi) vrf lin 3 867.9meg 868.1meg 1
+setplot noise5
+wrdata noise_rf.txt all
 rusage time
 .endc
 .end
