@@ -39,13 +39,13 @@ Every nfet sits in the kit's bin for W = 3 to 5 um and L = 0.15 to 0.18 um. The 
 
 ## Benches
 
-The rf_stage bench loads the stage with the single mixer, its RF port on OUT, with the LO sources at DC 0, and takes IB from a copy of ptat_ref's XMLO on the mixer's own reference gate, so that IB follows R_REF and the PTAT law over the corners. Until the stage is drawn, the bench adds estimated wire loads and bottom plates (0.04 fF/um2 under each MIM's bottom plate): 21 fF on the RF pin, 21 fF on the stage output, 10 fF on OUT and 3 fF on M1's gate. The stage's supply current is the mean of a 200 ns transient. The AC figures are:
+The rf_stage bench loads the stage with the single mixer, its RF port on OUT, with the LO sources at DC 0, and takes IB from a copy of ptat_ref's XMLO on the mixer's own reference gate, so that IB follows R_REF and the PTAT law over the corners. Until the stage is drawn, estimated wire loads and bottom plates (0.04 fF/um2 under each MIM's bottom plate) stand in for the layout: the bench puts 21 fF on the RF pin and 10 fF on OUT, and the block itself carries 21 fF on the stage output and 3 fF on M1's gate. The stage's supply current is the mean of a 200 ns transient. The AC figures are:
 
 - gain_db and phase_deg: OUT against the open-circuit RF source at 868 MHz, gate_gain_db and gate_phase_deg the same at the core gate G1.
 - isolation_out_db and isolation_gate_db: an AC current into OUT, or into G1, against what reaches the RF pin at 866 MHz, as a positive number.
 - supply_out_db and supply_gate_db: OUT and G1 against a ripple on both supplies at 2 MHz. supply_gate_stage_db is G1 with the ripple on the stage's own supply alone, with IB held by its own quiet feed.
 
-The rf_stage_pair bench puts four stages on one RF source, each into its own single mixer. Stages A and B take ideal PTAT currents, so their spread is the stages' own. Stages C and D take two XMLO copies on one reference gate, as the quadrature mixer would feed them.
+The rf_stage_pair bench of commit 311ad0e put four stages on one RF source, each into its own single mixer. Stages A and B took ideal PTAT currents, so their spread was the stages' own. Stages C and D took two XMLO copies on one reference gate. The bench was removed once the quadrature mixer's own mismatch run held the spread between the channels.
 
 ## Results
 
@@ -77,8 +77,6 @@ The copies themselves differ by 2.65 % (sigma), so they set most of the spread (
 
 The rf_stage bench takes 2 to 3 s of CPU per corner or sample, and the pair bench about 6 s per sample.
 
-Still open:
+In the quadrature mixer the stages take IB from iq_bias, two pfet copies of 80 um2 each (eight units of W = 5 um, L = 2 um) on one diode fed by a VTAIL finger, four times the area of XMLO (note "Quadrature mixer"). The channels' isolation with the LO running is in that note, from the iq bench with both stages on one RF pin against each stage on its own source.
 
-- The IB copies for the stages in ptat_ref need about four times XMLO's gate area to bring the pair spread near 0.13 dB (sigma).
-- The isolation is from LO-off AC runs. The quadrature mixer's own run (two channels with their stages on one RF pin, against separate sources) has not been made.
-- The stage is not drawn. The wire loads and bottom plates are estimates.
+The stage is not drawn. Its schematic carries estimates of C_HP's bottom plate with the wire on X (21 fF) and of the gate wire (3 fF); the quadrature top's wire loads carry both C_IN bottom plates on the RF pin.
