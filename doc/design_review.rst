@@ -265,3 +265,49 @@ The findings on large signals and on CI's CPU time were answered by a redesigned
      - minor
      - The notes give the measured wait, 0.4 us at ff_hot to 1.0 us at ss_cold (LO-start lab runs). A 2 MHz IF's troughs are rejected with margin; an IF below about 1 MHz could trip it at the hot corners.
      - make large-signal; make recovery with 40 mV of RF.
+
+Quadrature pair
+---------------
+
+The quadrature version, menhalflo_iq, was planned against the findings below (design note "Quadrature mixer"). After it was built, a reviewer who had only the specification, the changed plan and the built circuit read it again; those findings follow the plan's. Rows named here are the quadrature rows of signoff/mixer.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The LO amplitude at the gates spreads by 6.2 % (sigma) in the single mixer's mismatch run, 5.4 % of it from inside the driver, and two drivers with their own reference diodes give about 0.6 dB of Q/I gain spread and about 22 dB of image rejection in the worst of 20 samples.
+     - serious
+     - Both drivers' tails sit on ptat_ref's one filtered VTAIL. Over 10 mismatch samples at tt the gain ratio spreads by 0.21 dB (sigma), -0.44 dB in the worst sample (make mc-iq on 2f1bf53).
+     - row iq_image_rejection (10 samples at tt); row iq_gain_ratio at every CI corner.
+   * - The CPU budget did not add up with the quadrature rows, the wake-up rows and the drawn tops.
+     - serious for CI
+     - The quadrature rows run HI at every CI corner, LO at the three locked corners and 10 mismatch samples at tt, 18 runs in all, each from a warm start (5 us of two channels instead of about 11 us with the LO start). The budget still does not hold; the closing note and signoff/pending give what each run costs.
+     - the CPU time in the CI log; ci_cpu_time in signoff/pending.
+   * - Four C_RF on the shared pin cost about 2.2 to 2.5 dB of gain and noise figure; the quadrature pin table lacked EN.
+     - minor
+     - The RF stages take the C_RF off the pin: each channel reads 20.9 dB at tt against 15.7 dB with both cores on the pin and 18.6 dB for the single mixer (note "Quadrature mixer"). EN comes with power-down.
+     - row iq_gain_hi at every CI corner; power-down is not built.
+   * - The channels couple through the shared RF node: two single mixers on one RF pin give 5.7 degrees and 26 dB of image rejection against 0.04 degrees and 65 dB on separate sources.
+     - serious
+     - An RF stage per channel. The iq bench at tt in HI gave 5.85 degrees and 25.8 dB with both cores on the pin and no stages, and with the stages -0.011 dB and -0.06 degrees (61.4 dB) on the shared pin against -0.010 dB and -0.06 degrees (62.1 dB) on separate sources (note "Quadrature mixer").
+     - rows iq_gain_ratio and iq_phase_error at every CI corner; row iq_image_rejection.
+   * - RF stages biased by their own threshold would spread by about 8 % of current and limit the image rejection to about 25 dB in the worst of 10 samples.
+     - serious
+     - Each stage's current is set by 4.7 kohm of degeneration from a replica of its input device fed with IB, the IB copies have 80 um2 of gate each, the loads are 2.85 um wide, and both channels' load halves take one gate node. The stages alone spread by 1.4 % of current with ideal IB (note "rf_stage design notes"). Over 10 samples the worst image rejection is 31.99 dB, 36.9 to 53.8 dB in the other nine (make mc-iq on 2f1bf53): the row is met and the 35 dB aim is not.
+     - row iq_image_rejection; iq_image_rejection_aim in signoff/pending.
+   * - Each RF stage's output follows VDD and would drive both gates in phase through C_RF, about 5 dB more supply ripple at the IF.
+     - serious
+     - A high-pass from the stage output to C_RF shunts the IF band to VSS: 0.81 pF into 12.9 kohm, -17.6 dB at 2 MHz for 1.2 dB at 868 MHz. With the ripple on the stage's own supply, the gate sees -43.7 to -50.7 dB of it at 2 MHz, 27 to 32 dB under the LO driver's path (rf_stage bench on 311ad0e).
+     - the rf_stage bench (supply_gate_stage_db) at every CI corner; supply_rejection in signoff/pending until the supply-rejection bench runs on both tops.
+   * - The quadrature current aim of 650 uA did not add up: two channels, one reference and two stages come to 765 to 790 uA.
+     - moderate
+     - The README and the note give each block's current at tt (752.9 uA in all, 47 uA under the 800 uA row). The 700 uA aim needs stages at about half their current.
+     - row iq_idd_hi at tt; iq_idd_aim in signoff/pending.
+   * - With its load on VDD an RF stage turns supply content near 866 to 870 MHz into RF at the gates; the reverse isolation through the cascode was estimated at about -70 dB by hand.
+     - minor
+     - The stage's reverse isolation is 57.2 to 61.0 dB from its output and 63.0 to 66.9 dB from the gate (rf_stage bench on 311ad0e), with room against the coupling that the stages remove. Supply content at the RF is not simulated.
+     - the rf_stage bench at every CI corner.

@@ -1,0 +1,78 @@
+# Quadrature mixer
+
+menhalflo_iq is the quadrature version of the IP, for a receiver that rejects the image of its 2 MHz low IF in the IF. It holds two channels built from the single mixer's blocks. The I channel's core takes the 433 MHz LO at 0 and 180 degrees and the Q channel's at 45 and 225 degrees, four phases of an octature LO, so that their 2LO products are 90 degrees apart. With the RF above 2LO, the Q channel's IF lags the I channel's by 90 degrees. Each channel has its own RF stage between the RF pin and its core, and its own DC servo.
+
+```
+                       +--> rf_stage I --> mixer_core I (LOIP 0, LOIN 180 deg) --> IFI_I --> IF_I
+ RF (1 kohm) ----------+                              ^ VB_I (dc_servo I)
+                       +--> rf_stage Q --> mixer_core Q (LOQP 45, LOQN 225 deg) --> IFI_Q --> IF_Q
+                                                      ^ VB_Q (dc_servo Q)
+ ptat_ref: VTAIL to both LO tails, ILD and ISV to channel I
+ iq_bias (on VTAIL): a second ILD into the shared load reference, ISV of channel Q, IB of both RF stages
+```
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | |
+| RF | input | AC coupled inside each RF stage | 1 mV at 868 MHz from 1 kohm in the benches |
+| LOIP, LOIN | input | AC coupled inside | 433 MHz at 0 and 180 degrees, 0.4 V peak differential from 100 ohm |
+| LOQP, LOQN | input | AC coupled inside | 433 MHz at 45 and 225 degrees, the same level |
+| MODE | input | CMOS, static | HI range when high, both channels |
+| IF_I, IF_Q | output | DC at VDD/2 | 0.3 pF each in the benches |
+
+EN, the power-down pin of the plan, is not built yet.
+
+## Bias for two channels
+
+Both LO drivers' tails sit on ptat_ref's one filtered VTAIL, so that the reference diode's own mismatch cancels in the ratio of the two channels' LO amplitudes, where two reference diodes would leave about 0.6 dB of gain spread (design review, section "Quadrature pair"). Both cores' ILD pins are tied, so that the two load reference diodes act as one and both channels' load halves take their gate from one node through their own RC filters, which carry no DC current.
+
+ptat_ref is unchanged, so the single mixer carries no current for the second channel. iq_bias carries it instead, from copies of the LO tail's finger on VTAIL: four fingers add about 20 uA to the shared ILD, two fingers in series give channel Q's servo its ISV, and one finger feeds a pfet diode whose two copies give the RF stages their 5 uA of IB. Each copy has 80 um2 of gate (eight units of W = 5 um, L = 2 um), because the stage passes its IB's error on about 1.3 times (note "RF stage spread from its bias copies").
+
+The copies on VTAIL are not exact. At tt the four ILD fingers give 19.56 uA against ptat_ref's 20.04 uA (their drains sit at 0.39 to 0.73 V, below the reference diode's 0.75 to 0.85 V), so the shared load runs 1.2 % below the single mixer's, and channel Q's servo runs on 2.20 uA against channel I's 2.51 uA (2.4 % and 13 % low at tt, 1.5 to 3.5 % and 10 to 15 % over the CI corners, operating points of the iq bench's deck on 73362da, schematic). The servo's transconductance is set by its degeneration, so the lower ISV slows channel Q's slew a little and leaves its loop alone.
+
+## RF isolation
+
+Two channels on one RF pin couple through it: each channel's gates swing their capacitance and conductance at their own 2LO phase, which modulates the RF node, and the other channel converts what that puts there (design review, section "Quadrature pair"). We ran the iq bench at tt in HI with the two cores straight on the RF pin, and with each core on its own 1 kohm source, before the RF stages were built, and then the same two cases with the stages:
+
+| Case | Gain I, Q (dB) | Gain ratio Q/I (dB) | Phase error (deg) | Image rejection (dB) |
+|---|---|---|---|---|
+| Both cores on one RF pin, no RF stages | 15.68, 15.61 | -0.071 | +5.85 | 25.8 |
+| Each core on its own 1 kohm source, no RF stages | 18.58, 18.57 | -0.008 | -0.07 | 62.3 |
+| Both RF stages on one RF pin (menhalflo_iq) | 20.90, 20.89 | -0.011 | -0.06 | 61.4 |
+| Each RF stage on its own 1 kohm source | 21.87, 21.86 | -0.010 | -0.06 | 62.1 |
+
+The first two rows ran on 96482c0 with the RF stage replaced by a wire or by a 1 kohm source of its own, the last two on 73362da (with its own source, each stage's C_IN bottom plate moved with it); every row is the iq bench at tt, HI, without mismatch, with a 3 us settle, on the extracted core with the other blocks as schematics, and every row's window was read with the fitted phasors of 9081e5b. Without stages the shared pin gives 5.85 degrees and 25.8 dB, as the plan's stand-in did (5.7 degrees, 26 dB). With the stages, the shared pin gives the same ratio and phase as separate sources, within 0.001 dB and 0.004 degrees, so the stages remove the coupling: the cascode's reverse isolation at 866 MHz is 57 to 61 dB from OUT to the RF pin (note "rf_stage design notes"). The -0.06 degrees left in both cases is the channels' own difference. The four-pair cancellation was not needed.
+
+The stages also recover the RF that four C_RF took from the shared pin: each channel gains 5.2 dB against the shared pin without stages, and 2.3 dB against the single mixer (18.63 dB at tt).
+
+## The iq bench
+
+The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. A bias run of one channel at the same corner (the model bench's bias.sp) gives the VB shift that the running LO needs, an operating point of the quadrature mixer with the LO off gives each channel's VB with its own mismatch, and the transient starts each VB at that value less the shift, with the driver outputs at their mean with the LO running. Each servo then trims its channel. The window is 1 us from 4 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
+
+Two things set these times:
+
+- From the warm start the IF first sits up to 45 mV low and then overshoots by about 4 mV (ss_cold, a 7 us lab run of the bench's deck), because the shared load's current is 1.2 % under the single channel's that the shift comes from. A 3 us settle failed the drift check at ss_cold in both ranges (-1.5 and -1.8 mV); at 4 us every CI corner holds within 0.65 mV.
+- A DFT over two IF periods reads a settling IF mean into the IF bin, which moved the phase by up to 0.3 degrees in windows whose mean drifted by 0.3 mV. Both IF phasors are fitted by least squares with a quadratic baseline and the 433, 866 and 868 MHz residues. Sub-windows of 0.5 us then agree within 0.07 degrees and 0.01 dB.
+
+A run takes about 2.5 minutes of CPU, nearly all of it in the 5 us transient of two channels.
+
+## Current
+
+Supply current of each block at tt in HI with the LO running, from a 1.5 us lab run of the warm-started bench deck with each block on its own supply source (2f1bf53, schematic blocks, extracted cores):
+
+| Block | Current (uA) |
+|---|---|
+| ptat_ref | 20.2 |
+| iq_bias (the pfet diode and both IB copies) | 14.9 |
+| rf_stage I, rf_stage Q | 80.3 each |
+| dc_servo I, dc_servo Q | 4.9, 4.4 |
+| mixer_core I, mixer_core Q (LO driver, core and load, with the shared ILD) | 274.0 each |
+| Total | 752.9 |
+
+The iq_idd_hi row allows 800 uA, so the margin is 47 uA. The plan aims at 700 uA, which needs the stages at about half their current, for example as complementary current-reuse stages. That aim is missed and listed in signoff/pending.
+
+## Noise
+
+On the LO-off `.noise` run at tt in HI (the iq_noise bench on 1ed904b), each IF pin carries 872 nV/sqrt(Hz) at 2 MHz, of which the channel's own RF stage gives 26 nV/sqrt(Hz) (0.09 % of the power) and the other channel's stage 0.04 nV/sqrt(Hz). The high-pass at each stage's output keeps the stage's baseband noise off the gates. A LO-off run does not convert the stage's noise at the RF: at 868 MHz the noise at the I stage's output, referred to the open-circuit RF source, is 8.64 nV/sqrt(Hz), about half of it (in power) the stage's own and the rest mostly the 1 kohm source, against about 105 nV/sqrt(Hz) of the core referred to the RF pin. Both figures are estimates; the single mixer's noise bench, which counts the bias paths with the LO running, was not run on the quadrature mixer.
