@@ -15,12 +15,13 @@ hi_HI := 1
 hi_LO := 0
 HI_VALUE := $(hi_$(MODE))
 
-.PHONY: help mode typ corners mc blocks noise noise-figure crossings recovery large-signal draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
+.PHONY: help mode typ corners mc if-dc-groups blocks noise noise-figure crossings recovery large-signal draw extract layout layout-png datasheet-png test pytest signoff venv model sweep clean
 
 help:
 	@echo "make typ MODE=HI|LO   whole mixer at typical (about 2 minutes of CPU)"
 	@echo "make corners          whole mixer with its IF response at the CI corners, both ranges"
 	@echo "make mc MODE=HI|LO    whole mixer over 20 fixed-seed mismatch samples at typical"
+	@echo "make if-dc-groups     IF DC spread at the LO-off operating point from each group of devices alone (about 20 minutes of CPU)"
 	@echo "make blocks           block benches at typical"
 	@echo "make noise            noise bench at the CI corners, HI range (about 1 minute of CPU each)"
 	@echo "make crossings        block benches and the whole mixer at the crossings (hours of CPU)"
@@ -49,6 +50,18 @@ corners: extract
 
 mc: mode extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at hi=$(HI_VALUE) --samples 20 --out build/sim/mc_$(MODE)
+
+# Lab copies in build/if_dc_groups drop the mismatch of every device outside one group (see
+# measure/if_dc_groups.py), and each group runs the same seeds at the LO-off operating point.
+IF_DC_SAMPLES ?= 20
+if-dc-groups: extract
+	python3 measure/if_dc_groups.py prepare build/if_dc_groups
+	@set -e; for group in $$(python3 measure/if_dc_groups.py groups); do \
+		echo "group $$group"; \
+		$(SIGNOFF) sim build/if_dc_groups/mixer.toml if_dc_op -D group=$$group --corner tt --at hi=1 \
+			--samples $(IF_DC_SAMPLES) -j $(JOBS) --out build/if_dc_groups/runs/$$group > build/if_dc_groups/$$group.log; \
+	done
+	python3 measure/if_dc_groups.py table build/if_dc_groups/runs
 
 blocks:
 	-$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp_us=1 --out build/sim/startup

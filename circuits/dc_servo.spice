@@ -1,8 +1,8 @@
 .subckt dc_servo VDD VSS ISV IFI VB MODE
 
 * BIAS REFERENCE
-* seven tail units, so each tail carries a seventh of the ISV current. The units are copies of
-* one finger, so that the reference and the tails fall in the same bin of the kit.
+* seven units, so each tail carries about a seventh of the ISV current. The tails, the comparator's
+* tail and the timer's source are built of the same finger, so that they fall in the same bin of the kit.
 XMR ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * INPUT FILTER
@@ -13,9 +13,16 @@ XMR ISV ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=7 mult=7 ad=1.45 as=
 XRIN IFI IFG VSS sky130_fd_pr__res_high_po W=0.35 L=2000
 
 * SPLIT TAILS
-* long and in strong inversion to match, Vdsat about 0.15 V against 0.25 V of room at ss_cold
-XTA SA ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XTB SB ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* long and in strong inversion to match, Vdsat about 0.15 V against 0.25 V of room at ss_cold.
+* A tail's current mismatch reaches IFI as offset through R_S, and one unit per tail gave 7.3 mV
+* of the 8.8 mV IF DC sigma. Each tail is two units in parallel on two in series (10 um by 40 um
+* in effect), four times the area at the unit's W/L, because the kit's bins end at L = 20 um. The
+* lower pair sits in its own well with the body at its source. With the body on VDD the tail
+* carried 3 % less than ISV/7; in its own well it carries 5 % more, which keeps the OTA's slew.
+XTAS SAS ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTA SA ISV SAS SAS sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTBS SBS ISV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTB SB ISV SBS SBS sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * INPUT PAIR
 * low-threshold devices in their own wells, which keeps Vsg near 0.6 V at ss_cold
