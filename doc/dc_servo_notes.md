@@ -4,7 +4,7 @@ The servo is a single-stage OTA that compares the IF node IFI with VREF = VDD/2 
 
 | Port | Direction | What it needs |
 |---|---|---|
-| VDD | supply | 1.7 to 1.9 V, about 4.5 uA at tt |
+| VDD | supply | 1.7 to 1.9 V, about 4.9 uA at tt (ota bench) |
 | VSS | ground | |
 | ISV | bias input | a 2.5 uA (PTAT) sink from ptat_ref; the pin sits at 0.38 to 0.75 V over the corners (startup bench) |
 | IFI | input | the IF node, high impedance (2 Mohm to an lvt gate, and the comparator's gate), any level between the rails |
@@ -13,7 +13,7 @@ The servo is a single-stage OTA that compares the IF node IFI with VREF = VDD/2 
 
 ## Sizing
 
-- The ISV diode is seven tail units (pfet_01v8 W = 5 um, L = 20 um, m = 7, mult = 7), and each tail, the comparator's tail and the timer's source are one such unit each, so each carries ISV/7 (0.36 uA at tt, 0.28 uA at ss_cold, 0.43 uA at ff_hot). Every unit on ISV stays in saturation whatever the assist does, because ISV also biases the OTA's tails (failure note "IF wobble when the IF troughs graze the assist's threshold").
+- The ISV diode is seven units (pfet_01v8 W = 5 um, L = 20 um, m = 7, mult = 7). The comparator's tail and the timer's source are one unit each and carry ISV/7. Each OTA tail is four units, two in parallel on two in series, with the lower two in their own well and the body at their source, and carries 1.05 to 1.06 ISV/7 (0.378 uA at tt, 0.290 uA at ss_cold, 0.453 uA at ff_hot, ota bench on f981100). The stack gives the tails four times the unit's area at its W/L, for matching (section "IF DC under mismatch"). Every unit on ISV keeps its region whatever the assist does (in saturation, or in the triode region for the upper devices of the tail stacks), because ISV also biases the OTA's tails (failure note "IF wobble when the IF troughs graze the assist's threshold").
 - The input pair is W = 40 um, L = 2 um, each device in its own well with the body at its source, which keeps the tails about 0.25 V of room at ss_cold.
 - R_S is 5 Mohm in HI, for a degeneration near 20 and G_m near 0.37 uS. In the LO range the core current and the loop gain halve, and a pfet_01v8 switch (gate on MODE) shorts the middle 2.5 Mohm, which doubles G_m.
 - The mirror load is two series nfet_01v8 of W = 7 um, L = 14 um per side, in moderate inversion so that VB can go down to about 0.2 V. With the 10 um by 20 um devices of the first servo the mirror's pole took about 7 degrees more of the loop's phase at 200 kHz. The smaller devices raise the sigma of the IF offset over 20 mismatch samples at tt from 8.4 to 8.9 mV (servo_loop operating point, LO off, lab run of the servo with a 100 kohm input filter).
@@ -41,6 +41,59 @@ When the LO starts from the LO-off operating point, IFI falls to VSS until VB ha
 - Two inverters square FLT into EN. EN turns on XAS, three nfet_01v8 of W = 0.42 um and L = 16 um in series that sink 0.5 to 1.3 uA from VBO, and XAB, an nfet_01v8 of W = 5 um that shorts R_X, so that VB ramps at 35 to 90 mV/us without lag through the output filter.
 
 With a single-nfet detector the release came at IFI near 0.35 V when hot, from where the loop needed several microseconds, and with a capacitor on the detector node XAS acted long before XAB (failure note "Slew assist release and overshoot"). An up assist that read the mirror node DA was tried on the first servo and removed: DA has a time constant of about 0.5 us, so the assist engaged late, and at power-up it fought the down assist. Power-up and the change from the LO to the HI range rely on the OTA's own up slew, 12 to 37 mV/us (ota bench below), and their times are in the note "Corners, crossings and recovery".
+
+## IF DC under mismatch
+
+The servo holds IFI at VREF plus the OTA's input offset, so under mismatch the IF DC is that offset plus the divider's error. The core, the load, the LO driver and ptat_ref sit inside the loop's gain of about 60 dB and add under 0.1 mV. In the degenerated OTA a current difference dI between the two sides, from the tails or from the mirror, is balanced by dI/2 through R_S, which is an input offset of dI R_S/2, about 2.5 mV per nA in HI. The design review estimated 4.2 mV of sigma, and the release run of fbe3624 gave 10.6 mV over its 20 samples.
+
+We ran the kit's mismatch on one group of devices at a time. The kit's mismatch terms scale as 1/sqrt(l w mult), and nothing else reads mult, so a lab copy of the netlists with mult = 1e8 on every device outside the group keeps the circuit and drops their mismatch (measure/if_dc_groups.py, lab copies and configuration in build/if_dc_groups, the extracted core included). The bench benches/if_dc_op.sp is the mixer bench's circuit at its LO-off operating point with the servo closed, about 1.2 s of CPU a sample. The checks:
+
+- With every group dropped the spread is 0.001 mV, and with none dropped it is the whole circuit's.
+- Every instance draws its numbers whatever its mult, so each sample gives a device the same draw in every group's copy. The groups' deviations add up to the whole circuit's within 0.92 mV in every sample (20 samples) and 0.56 mV (100 samples).
+- The operating point tracks the mixer bench sample by sample. Against the 20 samples of the release run of fbe3624 the correlation is 0.9997, and the mixer bench sits 2.8 mV lower with 0.25 mV of scatter, which is the systematic shift of the offset with the LO running. The group screen therefore needs no transient.
+
+| Group | Devices | Before, 20 samples (mV) | Before, 100 samples (mV) | After, 20 samples (mV) | After, 100 samples (mV) |
+|---|---|---|---|---|---|
+| OTA tails | XMR, XTA, XTB (and XTAS, XTBS after) | 7.95 (57 %) | 7.33 (69 %) | 3.44 (37 %) | 3.81 (36 %) |
+| OTA mirror | XNA1, XNA2, XNB1, XNB2 | 5.73 (29 %) | 5.08 (33 %) | 3.87 (46 %) | 4.85 (59 %) |
+| OTA input pair | XPA, XPB | 1.48 (1.9 %) | 1.52 (3.0 %) | 1.26 (4.9 %) | 1.47 (5.4 %) |
+| VREF divider | XRU, XRD1, XRD2 | 0.78 (0.5 %) | 0.67 (0.6 %) | 0.85 (2.2 %) | 0.72 (1.3 %) |
+| ptat_ref | every device | 0.07 | | 0.08 | 0.07 |
+| core | pair, cascode, R_B, C_RF, C_LO | 0.05 | | 0.07 | 0.06 |
+| IF load | mirror, gate filter, range switch | 0.02 | | 0.02 | 0.02 |
+| IF load | R_LU, R_LD, R_F | 0.00 | | 0.00 | 0.00 |
+| LO driver | every device | 0.00 | | 0.00 | 0.00 |
+| rest of dc_servo | degeneration, slew assist, R_IN, R_X, C_C, C_X | 0.00 | | 0.00 | 0.00 |
+| whole circuit | | 10.57 | 8.83 | 5.70 | 6.33 |
+
+Sigma is the sample standard deviation of the IF DC at tt, HI, with one group's mismatch alone, and the share in brackets is its variance over the whole circuit's. Over 20 samples the shares add up to 88 to 90 %, and over 100 samples to 102 % (after) and 106 % (before, four groups), the rest being the samples' chance correlation between groups. Runs: `make if-dc-groups` and `make if-dc-groups IF_DC_SAMPLES=100` on f981100 (After), and measure/if_dc_groups.py of f981100 on the circuits of 759d8fd for Before (the 100-sample run covers the four largest groups and the whole circuit). Schematic servo and ptat_ref, extracted core.
+
+A single tail unit was the largest contributor. The tails are long and in strong inversion, so at a given overdrive their current mismatch falls only with length, and the kit's pfet_01v8 bins end at L = 20 um. Each tail is therefore four units, two in parallel on two in series, 10 um by 40 um in effect at the unit's overdrive, which halves the tails' sigma. With the bodies of the lower devices on VDD the tails carried 3 % less than ISV/7, so the lower devices sit in their own well with the body at their source, and the tails carry 5 % more. The lower device keeps 0.23 V across it against a Vdsat of 0.105 V at ss_cold, HI (servo_loop's operating point, lab run). ISV carries 17 units of gate instead of 11.
+
+The mirror is now the largest contributor. Longer mirror devices (7 um by 20 um, two in series per side) bring it from 4.85 to 3.64 mV (100 samples), but the mirror's pole falls with them and the LO range loses 3.7 to 4.4 degrees of phase margin (46.4 degrees at tt, 47.7 at ss_cold, 46.6 at ff_hot, servo_loop lab run), so we kept 7 um by 14 um. A better mirror needs the loop's compensation redone, and the LO start's settling with it. The input pair (1.5 mV) and the VREF divider (0.7 mV) are too small to pay for their capacitance or length.
+
+The tails' change, checked on f981100 (schematic servo and ptat_ref, extracted core):
+
+| Figure | Before (759d8fd) | After (f981100) |
+|---|---|---|
+| IF DC sigma, mixer bench, 20 samples, tt, HI (mV) | 10.58 | 5.83 |
+| worst sample (mV) | 21.54 | -15.30 |
+| IF DC sigma, LO-off operating point, 100 samples (mV) | 8.83 | 6.33 |
+| phase margin, tt, LO and HI (degrees) | 49.8, 55.0 | 50.4, 55.8 |
+| phase margin, ss_cold, LO and HI (degrees) | 50.8, 54.6 | 52.1, 57.1 |
+| phase margin, ff_hot, LO and HI (degrees) | 49.9, 57.7 | 50.4, 58.4 |
+| crossover with the LO running, tt, LO and HI (kHz) | 186, 175 | 187, 176 |
+| HI and LO gain at tt (dB) | 18.63, 15.26 | 18.62, 15.26 |
+| IF DC at tt, HI and LO (mV) | -0.95, -1.47 | -1.13, -1.60 |
+| IF flatness at tt, HI and LO (dB) | 0.25, 0.30 | 0.26, 0.31 |
+| window drift at tt, HI (mV) | -0.14 | -0.14 |
+| slew up, 0.5 V step, tt, ss_cold, ff_hot (V/us) | 0.0173, 0.0163, 0.0138 | 0.0184, 0.0171, 0.0139 |
+| slew down, 0.5 V step, tt, ss_cold, ff_hot (V/us) | 0.0316, 0.0323, 0.0308 | 0.0315, 0.0322, 0.0307 |
+| OTA supply current, tt (uA) | 4.86 | 4.90 |
+
+Before is the release run of fbe3624, whose circuits are those of 759d8fd, and ota bench lab runs on the servo of 759d8fd. After comes from `signoff sim signoff/mixer.toml mixer --corner tt --at hi=1 --samples 20`, `signoff sim signoff/mixer.toml servo_loop --corner tt,ss_cold,ff_hot --at hi=0,1`, `signoff sim signoff/mixer.toml mixer --corner tt --at hi=0,1 --samples 0` and `signoff sim signoff/mixer.toml ota --corner tt,ss_cold,ff_hot`. The recovery bench was not run again. The loop crosses slightly higher with more margin and the OTA slews up 0.3 to 6.5 % faster, so the LO start should settle as before, and the mixer bench's window drifts as before.
+
+Note that ngspice draws each sample's numbers in the order of the netlist's instances, with ptat_ref first, then dc_servo, then the core. An instance added to or removed from the servo changes the draw of every later device, so a sample of one commit is not the same sample of the next. The two instances added to the tails moved the worst LO feedthrough of the 20 samples from 31.6 to 35.3 dB with no change in the core or the driver, and the instance that commit fbe3624 added to the servo most likely explains the differences of up to 17 dB in feedthrough between its samples and those of 28345c7. Worst cases over 20 samples from two commits must be compared as distributions. The group screen compares groups sample by sample within one commit, and the two commits only by their sigma.
 
 ## Results
 
