@@ -1,6 +1,5 @@
 rf_stage block bench: bias, forward gain into the single mixer, reverse isolation and supply ripple, LO off
 
-.include circuits/rf_stage.spice
 .include circuits/menhalflo_mixer.spice
 
 * SUPPLIES
@@ -9,15 +8,15 @@ Vdd VDD 0 {vdd}
 Vdds VDDS 0 {vdd}
 
 * STAGE BIAS
-* A copy of ptat_ref's XMLO on the mixer's own reference gate, fed through an ammeter from VDD, so
-* that the stage's supply ripple alone leaves its bias current still
+* iq_bias on the mixer's own VTAIL, fed through an ammeter from VDD, so that the stage's supply
+* ripple alone leaves its bias still. Its load and servo outputs go to VDD.
 Vib VDD VDDIB 0
-XMIB IB XDUT.XREF.N2 VDDIB VDDIB sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+Xbias VDDIB 0 XDUT.VTAIL VDD VDD VG VC iq_bias
 
 * RF FROM 1 KOHM
 Vrf RFOPEN 0 DC 0
 Rrf RFOPEN RF 1k
-Xstage VDDS 0 RF IB OUT rf_stage
+Xstage VDDS 0 RF VG VC OUT rf_stage
 
 * WIRE LOADS AND BOTTOM PLATES
 * Estimates until the stage is drawn: 0.04 fF/um2 under C_IN's bottom plate on the pin, and the
@@ -36,23 +35,24 @@ Vmode MODE 0 {vdd}
 Xdut VDD 0 OUT LOP LON MODE IF menhalflo_mixer
 Cload IF 0 0.3p
 
-.save v(rf) v(out) v(xdut.g1) v(xstage.x) v(xstage.s) v(xstage.d1) v(ib) v(vddib) v(xstage.vg) i(vdds) i(vib)
+.save v(rf) v(out) v(xdut.g1) v(xstage.x) v(xstage.s) v(xstage.d1) v(vc) v(vg) v(vddib) i(vdds) @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * STAGE CURRENT AND BIAS
-* IB and the bias copy's drain-source voltage, which must stay above its 0.12 to 0.20 V of saturation
+* The replica's current IB, which iq_bias shares between two stages, and its pfet copy's
+* source-drain voltage, which must stay above its 0.12 to 0.20 V of saturation
 tran 0.5n 200n
 meas tran istage avg i(vdds) from = 100n to = 200n
-meas tran ibias avg i(vib) from = 100n to = 200n
-let idd_ua = 1e6 * (ibias - istage)
+meas tran ibias avg @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] from = 100n to = 200n
+let idd_ua = -1e6 * istage
 let ib_ua = 1e6 * ibias
 echo "ib_ua = $&ib_ua"
 echo "idd_ua = $&idd_ua"
 let x_v = v(xstage.x)[length(time) - 1]
 let s_v = v(xstage.s)[length(time) - 1]
 let d1_v = v(xstage.d1)[length(time) - 1]
-let ib_v = v(ib)[length(time) - 1]
-let vg_v = v(xstage.vg)[length(time) - 1]
+let ib_v = v(vc)[length(time) - 1]
+let vg_v = v(vg)[length(time) - 1]
 let ib_headroom_v = v(vddib)[length(time) - 1] - ib_v
 echo "x_v = $&x_v"
 echo "s_v = $&s_v"

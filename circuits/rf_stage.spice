@@ -1,4 +1,4 @@
-.subckt rf_stage VDD VSS RF IB OUT
+.subckt rf_stage VDD VSS RF VG VC OUT
 
 * INPUT COUPLING
 * 0.81 pF against about 11 fF of gate loses 0.3 dB. 20 kohm puts the coupling corner near 10 MHz.
@@ -7,14 +7,14 @@ XRG VG G VSS sky130_fd_pr__res_high_po W=0.35 L=19.1
 
 * INPUT DEVICE
 * 2.4 um2 of gate, kept small for the 1 kohm source. Four fingers of 4 um, so that the
-* bias replica below is the same device.
+* bias replica in iq_bias is the same device.
 XM1 D1 G S VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * CASCODE
 * Low threshold, so that the cascode gate and the bias input sit 0.1 V lower than with nfet_01v8.
-* A copy of ptat_ref's XMLO into IB then keeps 0.11 V over its saturation voltage at
+* The pfet copy that feeds the bias replica then keeps 0.11 V over its saturation voltage at
 * slown_fastp_hot, where it had none.
-XM2 X IB D1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XM2 X VC D1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * DEGENERATION
 * 4.7 kohm drops about 0.38 V at tt, so a threshold offset of M1 moves the current by
@@ -38,14 +38,11 @@ CGW G VSS 3f
 XRHP OUT VSS VSS sky130_fd_pr__res_high_po W=1.41 L=55
 
 * BIAS
-* IB flows through R_C (16.9 kohm) into the replica XMR with R_SR (107 kohm) in its source, so
-* that V_G less Vgs(M1) across R_S sets the current near 16 x IB. R_C lifts the cascode gate IB
-* above V_G. A power-down switch can go in series with R_SR.
-XCVC IB VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XRC IB VG VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XMR VG VG SR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XRSR SR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=226
-* 0.52 pF takes the noise of R_SR off the gate at 868 MHz
+* VG and the cascode gate VC come from the replica in iq_bias, which both stages share, so that
+* the replica's own mismatch moves both stages alike. VG less M1's gate-source voltage across R_S
+* sets the current near 16 times the replica's 5 uA. Each stage holds both nodes at the RF.
+* 1 pF holds the cascode gate, 0.52 pF takes the replica's noise off the gate at 868 MHz.
+XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCVG VG VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 .ends rf_stage

@@ -16,8 +16,13 @@ OP_FIGURES = ["vbi_op", "vbq_op", "ifii_op", "ifiq_op"]
 
 def lo_running_shift(folder, tokens):
     """VB with the LO off less VB with the LO running, both at I_tot, and the driver's mean
-    outputs with the LO running, from the single channel's bias run at this corner."""
-    values = printed(bias_point(folder, tokens), ["vb_dc", "vb_start", "ldp_mean", "ldn_mean"])
+    outputs with the LO running, from the single channel's bias run at this corner without
+    mismatch. A sample's own draw in that run would match neither channel, and moved the shift
+    from 74 to 103 mV over ten samples at tt; each channel's mismatch comes in through the
+    quadrature mixer's own operating point instead."""
+    header = folder / "nominal_header.spice"
+    header.write_text(f".include {tokens['SIGNOFF_HEADER']}\n.param MC_MM_SWITCH=0\n")
+    values = printed(bias_point(folder, dict(tokens, SIGNOFF_HEADER=str(header))), ["vb_dc", "vb_start", "ldp_mean", "ldn_mean"])
     return values["vb_dc"] - values["vb_start"], values["ldp_mean"], values["ldn_mean"]
 
 
