@@ -311,3 +311,35 @@ The quadrature version, menhalflo_iq, was planned against the findings below (de
      - minor
      - The stage's reverse isolation is 57.2 to 61.0 dB from its output and 63.0 to 66.9 dB from the gate (rf_stage bench on 311ad0e), with room against the coupling that the stages remove. Supply content at the RF is not simulated.
      - the rf_stage bench at every CI corner.
+   * - Review of the built quadrature mixer: the iq bench with a 3 us settle failed its drift check at ss_cold in both ranges (-1.5 and -1.8 mV) and on mismatch samples (up to -3.3 mV), so those rows gave no value. The start took its LO-running shift from a single-channel bias run, which under mismatch drew its own devices and gave 74 to 103 mV against 83.5 mV.
+     - serious
+     - The settle is 4 us (every CI corner and the 10 samples within 0.65 mV), and the single-channel bias run is made without mismatch, so that each channel's mismatch enters only through the quadrature mixer's own operating point (note "Quadrature mixer", section "The iq bench").
+     - the drift check in every iq run; every quadrature row at its corners and samples.
+   * - The same review: the image rejection met its row by 1.8 dB (31.8 dB in the worst of 10 samples), mostly because the RF stages' currents differed by 2.4 % (sigma): each stage had its own replica on its own pfet copy, and the copies near moderate inversion differed by 1.6 %.
+     - moderate
+     - Both stages take VG and their cascode gate from one replica on one copy in iq_bias, so the replica's and the copy's mismatch move both stages alike.
+     - row iq_image_rejection (10 samples at tt); the figures of make mc-iq in the note "Quadrature mixer".
+   * - The same review: each RF stage's output follows VDD, and at IF_I the stage's path alone gives -9.7 to -16.9 dB of supply ripple at 2 MHz over the CI corners (AC at the LO-off operating point), under the planned 0 dB row but above its -20 dB aim, and it will lead once the driver's path is cut.
+     - moderate
+     - None yet. The stage's load can return to the VSS-referred node planned for the driver's R_D, or take a second high-pass section (about 1.2 dB of RF).
+     - supply_rejection in signoff/pending, until the supply-rejection bench runs on both tops.
+   * - The same review: channel Q's servo runs on 10 to 15 % less ISV than channel I's, which puts 0.12 degrees between the channels' IF at 2 MHz and slows channel Q's slew.
+     - minor
+     - None. The 0.12 degrees is inside the -0.06 to -0.20 degrees of phase error that the corners show, against 1.5 degrees; channel Q's LO start and recovery are not run.
+     - rows iq_phase_error and iq_phase_error_lo.
+   * - The same review: the rf_stage comment proposed a power-down switch in series with R_SR, which would lift VG to VDD and turn the stage fully on (183.6 uA at tt instead of 80.1 uA).
+     - minor
+     - The comment, now beside the replica in iq_bias, says to pull VG and VC to VSS with the copy off.
+     - the power-down rows, once power-down is built.
+   * - The same review: the RF stage compresses (0.27 dB at 40 mV and 1.23 dB at 90 mV of RF at the gate, LO off, tt), and no model or record covers the quadrature mixer's large signals.
+     - minor
+     - None yet.
+     - not covered; the single mixer's large-signal record does not include the stage.
+   * - The same review: the supply current spreads from 699 to 841 uA over the 10 mismatch samples (sigma 45.5 uA), because every current hangs on the one reference.
+     - minor
+     - None. The specification sets the supply current at typical without mismatch, which iq_idd_hi holds; the note gives the spread beside the budget.
+     - row iq_idd_hi at tt; the mismatch run's idd_ua.
+   * - The same review: the balance rows covered the HI range only, though the LO range's runs at tt, ss_cold and ff_hot already give its figures.
+     - minor
+     - Rows iq_gain_ratio_lo and iq_phase_error_lo on those runs.
+     - rows iq_gain_ratio_lo and iq_phase_error_lo.

@@ -12,12 +12,12 @@ Vloqp LOQPOPEN 0 SIN(0 0.2 433e6 0 0 45)
 Vloqn LOQNOPEN 0 SIN(0 0.2 433e6 0 0 225)
 
 * SERVO START
-* Each channel's VB starts at its own closed-loop bias with the LO off, less the shift that the
-* running LO needs (from the bias run at this corner), and the driver outputs at their mean with
-* the LO running, so that C_LO starts charged. Each servo then trims its last millivolts.
+* Each channel's VB starts at the bias that the held run found for its load current with the LO
+* running, IFI at its level with the LO off, and the driver outputs at their mean with the LO
+* running, so that C_LO starts charged. Each servo then trims its last millivolts.
 .ic v(xdut.vbi)=$VBI_START v(xdut.xservoi.vbo)=$VBI_START v(xdut.ifii)=$IFII_START v(if_i)=$IFII_START
 .ic v(xdut.vbq)=$VBQ_START v(xdut.xservoq.vbo)=$VBQ_START v(xdut.ifiq)=$IFIQ_START v(if_q)=$IFIQ_START
-.ic v(xdut.ldpi)=$LDP_START v(xdut.ldni)=$LDN_START v(xdut.ldpq)=$LDP_START v(xdut.ldnq)=$LDN_START
+.ic v(xdut.ldpi)=$LDPI_START v(xdut.ldni)=$LDNI_START v(xdut.ldpq)=$LDPQ_START v(xdut.ldnq)=$LDNQ_START
 
 .save v(if_i) v(if_q) v(xdut.g1i) v(xdut.g2i) v(xdut.g1q) v(xdut.g2q) i(vdd)
 

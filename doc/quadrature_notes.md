@@ -28,7 +28,7 @@ EN, the power-down pin of the plan, is not built yet.
 
 Both LO drivers' tails sit on ptat_ref's one filtered VTAIL, so that the reference diode's own mismatch cancels in the ratio of the two channels' LO amplitudes, where two reference diodes would leave about 0.6 dB of gain spread (design review, section "Quadrature pair"). Both cores' ILD pins are tied, so that the two load reference diodes act as one and both channels' load halves take their gate from one node through their own RC filters, which carry no DC current.
 
-ptat_ref is unchanged, so the single mixer carries no current for the second channel. iq_bias carries it instead, from copies of the LO tail's finger on VTAIL: four fingers add about 20 uA to the shared ILD, two fingers in series give channel Q's servo its ISV, and one finger feeds a pfet diode whose two copies give the RF stages their 5 uA of IB. Each copy has 80 um2 of gate (eight units of W = 5 um, L = 2 um), because the stage passes its IB's error on about 1.3 times (note "RF stage spread from its bias copies").
+ptat_ref is unchanged, so the single mixer carries no current for the second channel. iq_bias carries it instead, from copies of the LO tail's finger on VTAIL: four fingers add about 20 uA to the shared ILD, two fingers in series give channel Q's servo its ISV, and one finger feeds a pfet diode whose copy drives the RF stages' bias replica with 5 uA. Both stages take their gate bias VG and their cascode gate VC from that one replica, so that neither the copy's mismatch nor the replica's reaches the ratio of the channels. With a replica and a copy for each stage, the stages' currents differed by 2.4 % (sigma) and their RF gain ratio by 0.16 dB, which left the image rejection 1.8 dB above its row in the worst of 10 samples (review of the built circuit, design review section "Quadrature pair").
 
 The copies on VTAIL are not exact. At tt the four ILD fingers give 19.56 uA against ptat_ref's 20.04 uA (their drains sit at 0.39 to 0.73 V, below the reference diode's 0.75 to 0.85 V), so the shared load runs 1.2 % below the single mixer's, and channel Q's servo runs on 2.20 uA against channel I's 2.51 uA (2.4 % and 13 % low at tt, 1.5 to 3.5 % and 10 to 15 % over the CI corners, operating points of the iq bench's deck on 73362da, schematic). The servo's transconductance is set by its degeneration, so the lower ISV slows channel Q's slew a little and leaves its loop alone.
 
@@ -49,14 +49,16 @@ The stages also recover the RF that four C_RF took from the shared pin: each cha
 
 ## The iq bench
 
-The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. A bias run of one channel at the same corner (the model bench's bias.sp) gives the VB shift that the running LO needs, an operating point of the quadrature mixer with the LO off gives each channel's VB with its own mismatch, and the transient starts each VB at that value less the shift, with the driver outputs at their mean with the LO running. Each servo then trims its channel. The window is 1 us from 4 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
+The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. An operating point of the quadrature mixer with the LO off gives each channel's VB and IFI. A held run with the LO running then holds each VB and each IFI, measures the current that each held IFI takes at two biases 60 mV apart below the LO-off VB and at two more 5 mV either side of the first estimate, and finds each channel's VB for its own load current, as the model bench's bias run does for one channel. The decks include the same circuit in the same order, so a mismatch sample draws the same devices in each. The transient starts each VB there, with the driver outputs at their mean with the LO running, and each servo trims its last millivolts. The window is 1 us from 2 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
 
-Two things set these times:
+Two earlier starts failed, and the drift check caught both:
 
-- From the warm start the IF first sits up to 45 mV low and then overshoots by about 4 mV (ss_cold, a 7 us lab run of the bench's deck), because the shared load's current is 1.2 % under the single channel's that the shift comes from. A 3 us settle failed the drift check at ss_cold in both ranges (-1.5 and -1.8 mV); at 4 us every CI corner holds within 0.65 mV.
-- A DFT over two IF periods reads a settling IF mean into the IF bin, which moved the phase by up to 0.3 degrees in windows whose mean drifted by 0.3 mV. Both IF phasors are fitted by least squares with a quadratic baseline and the 433, 866 and 868 MHz residues. Sub-windows of 0.5 us then agree within 0.07 degrees and 0.01 dB.
+- Each channel's VB at its LO-off value less the shift that a single channel's bias run gives: the two channels' shared load runs 1.2 % under the single channel's, so at ss_cold the IF started 45 mV low, overshot by about 4 mV and still drifted by -1.5 and -1.8 mV (HI and LO) in a window from 3 us. A 4 us settle held every CI corner, but under mismatch the single channel's shift moved from 74 to 103 mV with its own draw, and made without mismatch it missed a sample's own shift by enough that the IF drifted by 4.8 mV at 4 us (sample 10 at tt).
+- With each channel's own held bias the IF drifts by at most 0.56 mV from 2 us at ss_cold and 0.21 mV over the ten samples at tt.
 
-A run takes about 2.5 minutes of CPU, nearly all of it in the 5 us transient of two channels.
+A DFT over two IF periods also reads a settling IF mean into the IF bin, which moved the phase by up to 0.3 degrees in windows whose mean drifted by 0.3 mV. Both IF phasors are fitted by least squares with a quadratic baseline and the 433, 866 and 868 MHz residues. Sub-windows of 0.5 us then agree within 0.07 degrees and 0.01 dB.
+
+A run simulates 5 us of the two channels, 2 us of it in the held run, and takes about 2 minutes of CPU.
 
 ## Current
 
