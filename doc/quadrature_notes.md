@@ -49,16 +49,16 @@ The stages also recover the RF that four C_RF took from the shared pin: each cha
 
 ## The iq bench
 
-The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. An operating point of the quadrature mixer with the LO off gives each channel's VB and IFI. A held run with the LO running then holds each VB and each IFI, measures the current that each held IFI takes at two biases 60 mV apart below the LO-off VB and at two more 5 mV either side of the first estimate, and finds each channel's VB for its own load current, as the model bench's bias run does for one channel. The decks include the same circuit in the same order, so a mismatch sample draws the same devices in each. The transient starts each VB there, with the driver outputs at their mean with the LO running, and each servo trims its last millivolts. The window is 1 us from 2 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
+The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. An operating point of the quadrature mixer with the LO off gives each channel's VB and IFI. A held run with the LO running then holds each VB and each IFI, measures the current that each held IFI takes at two biases 60 mV apart below the LO-off VB and at two more 5 mV either side of the first estimate, and finds each channel's VB for its own load current, as the model bench's bias run does for one channel. The decks include the same circuit in the same order, so a mismatch sample draws the same devices in each. The transient starts each VB there, with the driver outputs at their mean with the LO running, and each servo trims its last millivolts. The window is 1 us from 3 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
 
-Two earlier starts failed, and the drift check caught both:
+The drift check caught each start that fell short:
 
 - Each channel's VB at its LO-off value less the shift that a single channel's bias run gives: the two channels' shared load runs 1.2 % under the single channel's, so at ss_cold the IF started 45 mV low, overshot by about 4 mV and still drifted by -1.5 and -1.8 mV (HI and LO) in a window from 3 us. A 4 us settle held every CI corner, but under mismatch the single channel's shift moved from 74 to 103 mV with its own draw, and made without mismatch it missed a sample's own shift by enough that the IF drifted by 4.8 mV at 4 us (sample 10 at tt).
-- With each channel's own held bias the IF drifts by at most 0.56 mV from 2 us at ss_cold and 0.21 mV over the ten samples at tt.
+- With each channel's own held bias the IF drifted by at most 0.21 mV from 2 us over the ten samples at tt, but channel Q, whose LO starts at 45 degrees, starts up to 8 mV off and rings back with about 1 us (ff_hot_high_rc, a 6 us lab run of the bench's deck), and drifted by 1.2 mV from 2 us there. Neither a ramped LO nor channel Q's LO started at a zero crossing removed it, so the window opens at 3 us.
 
 A DFT over two IF periods also reads a settling IF mean into the IF bin, which moved the phase by up to 0.3 degrees in windows whose mean drifted by 0.3 mV. Both IF phasors are fitted by least squares with a quadratic baseline and the 433, 866 and 868 MHz residues. Sub-windows of 0.5 us then agree within 0.07 degrees and 0.01 dB.
 
-A run simulates 5 us of the two channels, 2 us of it in the held run, and takes about 2 minutes of CPU.
+A run simulates 6 us of the two channels, 2 us of it in the held run, and takes about 2.5 minutes of CPU.
 
 ## Current
 
