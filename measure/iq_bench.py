@@ -9,7 +9,7 @@ from spectrum import RF_AMPLITUDE, WaveformError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "iq"
-SETTLE = 3e-6  # channel Q, whose LO starts at 45 degrees, still drifted by 1.2 mV from 2 us at ff_hot_high_rc
+SETTLE = 2.5e-6  # channel Q, whose LO starts at 45 degrees, still drifted by 1.2 mV from 2 us at ff_hot_high_rc
 WINDOW = 1e-6  # whole periods of 1 MHz, halves of whole 2 MHz periods for the drift check
 OP_FIGURES = ["vbi_op", "vbq_op", "ifii_op", "ifiq_op"]
 BIAS_FIGURES = ["vbi_start", "vbq_start", "ldpi_mean", "ldni_mean", "ldpq_mean", "ldnq_mean"]

@@ -32,21 +32,21 @@ set load_i = "$&load_i"
 set load_q = "$&load_q"
 
 * TWO BIASES 60 MV APART BELOW EACH CHANNEL'S LO-OFF VB
-* The mean currents come from 100 ps steps, as in the warm run, over 130 LO periods.
+* The mean currents come from 100 ps steps, as in the warm run, over 87 LO periods.
 alter vhbi dc = $VBI_LOW
 alter vhbq dc = $VBQ_LOW
-tran 25p 0.51u 0.2u 100p
-meas tran low_i avg i(vhii) from = 0.2u to = 500.2309n
-meas tran low_q avg i(vhiq) from = 0.2u to = 500.2309n
+tran 25p 0.31u 0.1u 100p
+meas tran low_i avg i(vhii) from = 0.1u to = 300.9238n
+meas tran low_q avg i(vhiq) from = 0.1u to = 300.9238n
 let low_i = $load_i - low_i
 let low_q = $load_q - low_q
 set low_i = "$&low_i"
 set low_q = "$&low_q"
 alter vhbi dc = $VBI_HIGH
 alter vhbq dc = $VBQ_HIGH
-tran 25p 0.51u 0.2u 100p
-meas tran high_i avg i(vhii) from = 0.2u to = 500.2309n
-meas tran high_q avg i(vhiq) from = 0.2u to = 500.2309n
+tran 25p 0.31u 0.1u 100p
+meas tran high_i avg i(vhii) from = 0.1u to = 300.9238n
+meas tran high_q avg i(vhiq) from = 0.1u to = 300.9238n
 let high_i = $load_i - high_i
 let high_q = $load_q - high_q
 let near_i = $VBI_LOW + 0.06 * ln($load_i / $low_i) / ln(high_i / $low_i)
@@ -61,13 +61,13 @@ set vbi_minus = "$&vbi_minus"
 set vbq_minus = "$&vbq_minus"
 alter vhbi dc = $vbi_minus
 alter vhbq dc = $vbq_minus
-tran 25p 0.51u 0.2u 100p
-meas tran minus_i avg i(vhii) from = 0.2u to = 500.2309n
-meas tran minus_q avg i(vhiq) from = 0.2u to = 500.2309n
-meas tran ldpi_minus avg v(xdut.ldpi) from = 0.2u to = 500.2309n
-meas tran ldni_minus avg v(xdut.ldni) from = 0.2u to = 500.2309n
-meas tran ldpq_minus avg v(xdut.ldpq) from = 0.2u to = 500.2309n
-meas tran ldnq_minus avg v(xdut.ldnq) from = 0.2u to = 500.2309n
+tran 25p 0.31u 0.1u 100p
+meas tran minus_i avg i(vhii) from = 0.1u to = 300.9238n
+meas tran minus_q avg i(vhiq) from = 0.1u to = 300.9238n
+meas tran ldpi_minus avg v(xdut.ldpi) from = 0.1u to = 300.9238n
+meas tran ldni_minus avg v(xdut.ldni) from = 0.1u to = 300.9238n
+meas tran ldpq_minus avg v(xdut.ldpq) from = 0.1u to = 300.9238n
+meas tran ldnq_minus avg v(xdut.ldnq) from = 0.1u to = 300.9238n
 let minus_i = $load_i - minus_i
 let minus_q = $load_q - minus_q
 set minus_i = "$&minus_i"
@@ -82,13 +82,13 @@ set vbi_plus = "$&vbi_plus"
 set vbq_plus = "$&vbq_plus"
 alter vhbi dc = $vbi_plus
 alter vhbq dc = $vbq_plus
-tran 25p 0.51u 0.2u 100p
-meas tran plus_i avg i(vhii) from = 0.2u to = 500.2309n
-meas tran plus_q avg i(vhiq) from = 0.2u to = 500.2309n
-meas tran ldpi_plus avg v(xdut.ldpi) from = 0.2u to = 500.2309n
-meas tran ldni_plus avg v(xdut.ldni) from = 0.2u to = 500.2309n
-meas tran ldpq_plus avg v(xdut.ldpq) from = 0.2u to = 500.2309n
-meas tran ldnq_plus avg v(xdut.ldnq) from = 0.2u to = 500.2309n
+tran 25p 0.31u 0.1u 100p
+meas tran plus_i avg i(vhii) from = 0.1u to = 300.9238n
+meas tran plus_q avg i(vhiq) from = 0.1u to = 300.9238n
+meas tran ldpi_plus avg v(xdut.ldpi) from = 0.1u to = 300.9238n
+meas tran ldni_plus avg v(xdut.ldni) from = 0.1u to = 300.9238n
+meas tran ldpq_plus avg v(xdut.ldpq) from = 0.1u to = 300.9238n
+meas tran ldnq_plus avg v(xdut.ldnq) from = 0.1u to = 300.9238n
 let plus_i = $load_i - plus_i
 let plus_q = $load_q - plus_q
 

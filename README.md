@@ -35,6 +35,34 @@ mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl o
 
 The IP has no clocked logic (MODE is a static pin), so there is no RTL, no logic bench and no OpenROAD flow.
 
+## Quadrature version
+
+menhalflo_iq (circuits/menhalflo_iq.spice) is the IP for a receiver that rejects the image of its 2 MHz low IF in the IF, where no filter ahead of the mixer can reach it. It holds two channels of the same blocks: the I channel's core takes the LO at 0 and 180 degrees, the Q channel's at 45 and 225 degrees (four phases of an octature LO), so that their 2LO products, and the two IF outputs, are 90 degrees apart. Each channel has an RF stage of its own (rf_stage, a cascoded common-source nfet with 4.7 kohm of degeneration and a high-pass to its core that shunts the IF band), because two cores on one RF pin modulate it at their own 2LO phases and convert each other's: 5.85 degrees of phase error and 25.8 dB of image rejection without stages, against -0.06 degrees and 61.4 dB with them (iq bench at tt, note "Quadrature mixer"). Both LO drivers' tails sit on ptat_ref's one filtered VTAIL, both cores' load reference pins are tied, and both RF stages take their bias from one replica in iq_bias, so that the references' own mismatch cancels in the ratio of the channels. iq_bias also carries the second channel's load and servo bias, so ptat_ref and the single mixer are unchanged.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, one ground |
+| RF | input | 868 MHz from the LNA, characterised from a 1 kohm source, AC coupled inside each RF stage |
+| LOIP, LOIN | input | 433 MHz at 0 and 180 degrees, 0.4 V peak differential from 100 ohm, AC coupled inside |
+| LOQP, LOQN | input | 433 MHz at 45 and 225 degrees, the same level |
+| MODE | input | static CMOS level, HI range when high, both channels |
+| IF_I, IF_Q | output | the two IF outputs at mid-supply DC, characterised into 0.3 pF each |
+
+The power-down pin EN of the plan is not built yet.
+
+Supply current of each block at tt in the HI range with the LO running, from a 1.5 us lab run of the iq bench's warm deck with each block on a supply source of its own (commit 9ffc125, whose circuits are those of the CI run, schematic blocks and extracted cores):
+
+| Block | Current (uA) |
+|---|---|
+| ptat_ref | 20.2 |
+| iq_bias (the RF stages' replica, its pfet diode and copy) | 9.9 |
+| rf_stage I, rf_stage Q | 80.2 each |
+| dc_servo I, dc_servo Q | 4.9, 4.4 |
+| mixer_core I, mixer_core Q (LO driver, core and load, with the shared load reference) | 273.9 each |
+| Total | 747.8 |
+
+The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, make mc-iq on 9ffc125); the specification sets the supply current at typical without mismatch.
+
 ## Results
 
 The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `signoff run signoff/mixer.toml --release` on commit fbe3624 and `signoff run signoff/mixer_core.toml --release` on commit 28345c7 (the drawn core and its configuration are the same at both), both SIGNOFF PASS. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks; signoff's own table labels them "met on the schematic" because those two blocks are not drawn. The datasheet (doc/datasheet.md) gives minimum, typical and maximum figures with their runs.
@@ -85,6 +113,9 @@ It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytes
 | `make typ MODE=HI` (or `MODE=LO`) | the whole mixer at typical: conversion gain at IF offsets of 1.5, 2 and 2.5 MHz and its spread, LO feedthrough at the IF port, IF DC level and supply current |
 | `make corners` | the mixer bench at the CI corners in both ranges |
 | `make mc MODE=HI` (or `MODE=LO`) | the mixer bench over 20 fixed-seed mismatch samples at typical |
+| `make iq MODE=HI` (or `MODE=LO`) | the quadrature mixer at typical: each channel's gain, the gain ratio Q/I, the phase error, the image rejection they give, each channel's IF DC and LO feedthrough, the supply current |
+| `make mc-iq` | the iq bench over 10 fixed-seed mismatch samples at typical, HI |
+| `make if-dc-groups` | the single mixer's IF DC spread at the LO-off operating point from each group of devices alone, outside CI (`IF_DC_SAMPLES` sets the sample count) |
 | `make blocks` | the block benches at typical: startup, ota, lo_driver, shm_core, servo_loop |
 | `make noise` | the noise bench at the CI corners in the HI range |
 | `make noise-figure` | the noise figure at each CI corner from the noise and gain rows of the last `signoff run` of signoff/mixer.toml |
@@ -92,7 +123,7 @@ It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytes
 | `make recovery` | LO start, both MODE changes and power-up at the CI corners in both ranges, outside CI |
 | `make layout` | draws mixer_core, runs its DRC, LVS and row (signoff/mixer_core.toml), then the mixer at tt on the extracted core |
 | `make layout-png` | renders doc/mixer_core_layout.png |
-| `make datasheet-png` | draws the datasheet's IF spectrum and IF response from the last `signoff run` of signoff/mixer.toml |
+| `make datasheet-png` | draws the datasheet's IF spectrum, IF response and the quadrature mixer's IF spectra from the last `signoff run` of signoff/mixer.toml |
 | `make model` | compiles model/shm_pair.va with OpenVAF and runs the model bench at typical: block runs, model and transistor mixer |
 | `make sweep` | on the model at typical: gain against LO amplitude, compression (with the transistors' points once `make large-signal` has run), two tones of third and second order, spurious responses, recorded in doc/model_sweeps.md with PNG plots |
 | `make large-signal` | the whole mixer with 1 to 80 mV of RF at tt and ss_cold in the HI range, outside CI: gain, compression, IF DC and IF extremes, recorded in doc/large_signal.md |
@@ -101,7 +132,7 @@ It builds a Python environment in build/venv (numpy, scipy, matplotlib and pytes
 
 The project needs `signoff`, its sign-off tool (`signoff help`). It runs the project's benches at the corners of the locked limits, copied unchanged into signoff/mixer.limits.toml and signoff/mixer_core.limits.toml, and holds each figure to its limit. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-There are two configurations. signoff/mixer.toml (kind models) runs the whole mixer with the extracted core, and the model and noise benches at every corner, and holds two planted circuit faults (tests/faults/lo_reference_long.patch, caught by the model bench's row model_function_typ, and tests/faults/servo_rx_long.patch, caught by the servo phase margin). signoff/mixer_core.toml (kind analog) holds the drawn core to zero DRC errors, an LVS match, its own row on the extracted block, and its planted layout fault.
+There are two configurations. signoff/mixer.toml (kind models) runs the whole mixer with the extracted core, the model and noise benches at every corner and the quadrature mixer's iq bench (HI at every CI corner, LO at tt, ss_cold and ff_hot, 10 mismatch samples at tt), and holds two planted circuit faults (tests/faults/lo_reference_long.patch, caught by the model bench's row model_function_typ, and tests/faults/servo_rx_long.patch, caught by the servo phase margin). signoff/mixer_core.toml (kind analog) holds the drawn core to zero DRC errors, an LVS match, its own row on the extracted block, and its planted layout fault.
 
 The tools used are ngspice, OpenVAF, Magic, netgen and KLayout through signoff, and Python 3 with numpy, scipy, matplotlib and pytest. Every package named in the specification is served, so none was replaced.
 
@@ -109,11 +140,11 @@ The tools used are ngspice, OpenVAF, Magic, netgen and KLayout through signoff, 
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a block (ptat_ref, lo_driver, shm_core, if_load, dc_servo), the drawn level mixer_core and the top level menhalflo_mixer with the estimated wire loads outside the core |
-| benches/ | ngspice decks: mixer (three RF tones, so it also gives the IF response), startup, the block benches, core_lo, recovery, powerup and large_signal; servo_loop.sp, benches/model/ and benches/noise/ hold the decks that the servo_loop, model and noise benches write out |
+| circuits/ | one subcircuit a block (ptat_ref, lo_driver, shm_core, if_load, dc_servo, rf_stage, iq_bias), the drawn level mixer_core and the top levels menhalflo_mixer and menhalflo_iq with the estimated wire loads outside the cores |
+| benches/ | ngspice decks: mixer (three RF tones, so it also gives the IF response), startup, the block benches (rf_stage among them), core_lo, recovery, powerup, large_signal, iq_noise and if_dc_op; servo_loop.sp, benches/model/, benches/noise/ and benches/iq/ hold the decks that the servo_loop, model, noise and iq benches write out |
 | model/ | the Verilog-A model shm_pair.va |
 | layout/ | the Magic script of mixer_core, its LVS netlist, the finger merge of the extracted netlist and the PNG renderer |
-| measure/ | the IF spectrum measurement, the mixer bench's post script, the model bench and sweeps, the noise bench and noise figure, and the datasheet plots |
+| measure/ | the IF spectrum measurement, the mixer bench's post script, the quadrature window's figures and the iq bench, the model bench and sweeps, the noise bench and noise figure, the IF DC group screen, and the datasheet plots |
 | tests/ | pytest tests of the measurement, the noise bench and the finger merge, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copies, the pending list, and the crossing configuration (outside CI) |
 | doc/ | datasheet, design review table, block and model notes, model sweeps, corner and recovery records, design failure notes, PNG plots |

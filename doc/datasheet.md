@@ -37,56 +37,57 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
 
 The conversion gain is the IF amplitude at 2 MHz against the RF source's 1 mV peak open-circuit amplitude. Corner figures are the least (min) and greatest (max) over the five CI corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slown_fastp_hot (kit fs: slow NMOS and fast PMOS, 1.7 V, 85 C, resistors low, capacitors high) and ff_hot_high_rc (ff, 1.9 V, 85 C, high). Typical is tt. Mismatch figures come from 20 fixed-seed samples at tt.
 
-Sources. Release run: `signoff run signoff/mixer.toml --release` on commit fbe3624, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on commit 28345c7, whose drawn core and configuration are those of fbe3624, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the release run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
+Sources. CI run: `signoff run signoff/mixer.toml` through `.ci/run` on a clean clone of commit deae8bb, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on commit 28345c7, whose drawn core and configuration are those of fbe3624, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the CI run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, HI | corners | 15.51 (ff_hot) | 18.63 | 19.37 (ss_cold) | dB | release run, extracted core |
-| Conversion gain, HI | mismatch, tt | 17.88 | 18.60 (mean) | 19.55 | dB | release run, extracted core |
-| Conversion gain, LO | corners | 13.68 (ff_hot) | 15.26 | 15.65 (ss_cold) | dB | release run, extracted core |
-| Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.20 | 0.25 (HI) | 0.38 (ff_hot, LO) | dB | release run, mixer bench, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 31.6 | 45.8 (mean) | 61.6 | dB | release run, extracted core |
-| 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 59.8 (tt) | 59.8 | 64.4 (ff_hot_high_rc) | dB | release run, extracted core |
-| IF DC less VDD / 2 | corners, both ranges | -3.3 (ff_hot, LO) | -0.9 (HI) | 1.6 (ss_cold, HI) | mV | release run, extracted core |
-| IF DC less VDD / 2, HI | mismatch, tt | -18.3 | -0.2 (mean) | 21.5 | mV | release run, extracted core |
-| Supply current, HI | corners | 218.1 (ss_cold) | 300.0 | 402.7 (ff_hot) | uA | release run, extracted core |
-| Supply current, LO | corners | 190.0 (ss_cold) | 260.2 | 348.7 (ff_hot) | uA | release run, extracted core |
-| LO at the core gates, per gate, HI | corners | 113.1 (ss_cold) | 157.9 | 210.0 (ff_hot) | mV peak | release run, extracted core |
+| Conversion gain, HI | corners | 15.52 (ff_hot) | 18.62 | 19.36 (ss_cold) | dB | CI run, extracted core |
+| Conversion gain, HI | mismatch, tt | 17.86 | 18.60 (mean) | 19.49 | dB | CI run, extracted core |
+| Conversion gain, LO | corners | 13.69 (ff_hot) | 15.26 | 15.64 (ss_cold) | dB | CI run, extracted core |
+| Gain spread, IF 1.5 to 2.5 MHz | corners, both ranges | 0.21 | 0.26 (HI) | 0.40 (ff_hot, LO) | dB | CI run, mixer bench, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | mismatch, tt | 35.3 | 45.4 (mean) | 60.6 | dB | CI run, extracted core |
+| 433 MHz at IF, below the per-gate LO, HI | corners, no mismatch | 59.8 (tt) | 59.8 | 64.4 (ff_hot_high_rc) | dB | CI run, extracted core |
+| IF DC less VDD / 2 | corners, both ranges | -3.5 (ff_hot) | -1.1 (HI) | 1.5 (ss_cold, HI) | mV | CI run, extracted core |
+| IF DC less VDD / 2, HI | mismatch, tt | -15.3 | -3.5 (mean) | 7.4 | mV | CI run, extracted core |
+| IF DC less VDD / 2, HI, standard deviation | mismatch, tt |  | 5.8 |  | mV | CI run, extracted core |
+| Supply current, HI | corners | 218.1 (ss_cold) | 300.0 | 402.8 (ff_hot) | uA | CI run, extracted core |
+| Supply current, LO | corners | 190.0 (ss_cold) | 260.2 | 348.7 (ff_hot) | uA | CI run, extracted core |
+| LO at the core gates, per gate, HI | corners | 113.1 (ss_cold) | 157.9 | 210.1 (ff_hot) | mV peak | CI run, extracted core |
 | LO at the weaker gate, VB held | tt, ss_cold, ff_hot | 116.2 (ss_cold) | 160.0 | 210.8 (ff_hot) | mV peak | core run, extracted core |
-| Servo phase margin, LO off | corners, both ranges | 49.8 (tt, LO) | 55.0 (HI) | 59.8 (ff_hot_high_rc, HI) | deg | release run, servo_loop bench |
-| Servo phase margin, LO running | corners, both ranges | 53.7 (tt, LO) | 59.1 (HI) | 63.5 (ff_hot_high_rc, HI) | deg | release run, servo_loop bench, LO-off loop scaled by the core's transconductance with the LO running |
-| Servo crossover, LO off | corners, both ranges | 137 (ff_hot_high_rc, HI) | 199 (HI) | 246 (ff_hot, LO) | kHz | release run, servo_loop bench |
-| Servo crossover, LO running | corners, both ranges | 120 (ff_hot_high_rc, HI) | 175 (HI) | 216 (ff_hot, LO) | kHz | as above |
-| IF within 3 mV of its final level after the LO starts | corners, both ranges | 5.6 (ff_hot, HI) | 6.8 (HI) | 8.7 (ff_hot_high_rc, LO) | us | make recovery on 7c35dd8, extracted core |
-| Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | release run, startup bench, schematic |
-| Reference settling, 1 us supply ramp | corners | 1.00 |  | 1.03 | us | release run, startup bench, schematic |
-| RF amplitude at 1 dB compression, HI | corners | 50.7 (slown_fastp_hot) | 65.2 | 75.0 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench, release run |
+| Servo phase margin, LO off | corners, both ranges | 50.4 (tt, LO) | 55.8 (HI) | 60.5 (ff_hot_high_rc, HI) | deg | CI run, servo_loop bench |
+| Servo phase margin, LO running | corners, both ranges | 54.2 (tt, LO) | 59.9 (HI) | 64.1 (ff_hot_high_rc, HI) | deg | CI run, servo_loop bench, LO-off loop scaled by the core's transconductance with the LO running |
+| Servo crossover, LO off | corners, both ranges | 137 (ff_hot_high_rc, HI) | 200 (HI) | 248 (ff_hot, LO) | kHz | CI run, servo_loop bench |
+| Servo crossover, LO running | corners, both ranges | 120 (ff_hot_high_rc, HI) | 176 (HI) | 217 (ff_hot, LO) | kHz | as above |
+| IF within 3 mV of its final level after the LO starts | corners, both ranges | 5.6 (ff_hot, HI) | 6.8 (HI) | 8.7 (ff_hot_high_rc, LO) | us | make recovery on 7c35dd8 (before the servo's tails were rebuilt), extracted core |
+| Reference current I_REF (I_LD / 4) | corners | 3.56 (ss_cold) | 5.01 | 6.79 (ff_hot) | uA | CI run, startup bench, schematic |
+| Reference settling, 1 us supply ramp | corners | 1.01 |  | 1.03 | us | CI run, startup bench, schematic |
+| RF amplitude at 1 dB compression, HI | corners | 50.7 (slown_fastp_hot) | 65.2 | 75.1 (ff_hot_high_rc) | mV peak | model with the IF limit, model bench, CI run |
 | Gain compression at 80 mV of RF, HI | tt, ss_cold | 1.38 (tt) |  | 1.52 (ss_cold) | dB | transistors, make large-signal on b95c392, extracted core |
 | IF DC shift with 40 mV of RF against 1 mV, HI | tt, ss_cold | -1.2 (ss_cold) |  | +2.3 (tt) | mV | as above |
 | Input third-order intercept, HI, each tone (868.0 and 868.2 MHz) | tt |  | 295 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
 | Input second-order intercept, HI, each tone (869 and 871 MHz, IM2 at 2 MHz) | tt |  | 125 |  | mV peak | model with the IF limit, make sweep on 2e15fde |
-| Model less transistors, HI gain | corners | +0.24 (ss_cold) | +0.34 | +0.88 (ff_hot) | dB | model bench, release run |
-| IF output noise at 2 MHz, HI | corners | 837 (ff_hot) | 909 | 909 (tt) | nV/sqrt(Hz) | noise bench, release run, estimate |
-| Noise figure, double sideband, HI | corners | 24.1 (ss_cold) | 25.5 | 27.9 (ff_hot) | dB | noise bench and mixer bench, release run, estimate |
+| Model less transistors, HI gain | corners | +0.24 (ss_cold) | +0.33 | +0.88 (ff_hot) | dB | model bench, CI run |
+| IF output noise at 2 MHz, HI | corners | 837 (ff_hot) | 908 | 908 (tt) | nV/sqrt(Hz) | noise bench, CI run, estimate |
+| Noise figure, double sideband, HI | corners | 24.1 (ss_cold) | 25.5 | 27.9 (ff_hot) | dB | noise bench and mixer bench, CI run, estimate |
 | Noise figure, single sideband, HI | corners | 27.1 (ss_cold) | 28.5 | 30.9 (ff_hot) | dB | as above |
 
 The supply-current rows of the specification apply at tt, where the HI range draws 300.0 uA against 400 uA. At ff_hot the PTAT currents are about 1.36 times larger and the HI range draws 403 uA.
 
-The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. The lighter load was not run again on the redesigned servo, whose release run gives 59.8 dB at tt without mismatch and 31.6 dB in the worst sample with the 0.3 pF load. A lighter load needs its own capacitance at the IF pin.
+The LO feedthrough at the IF pin relies on R_F into the 0.3 pF load, which together take about 17 dB off the 433 MHz residue. With 0.15 pF on the IF pin the feedthrough at tt without mismatch falls from 61.3 to 56.0 dB (mixer bench with the lighter load through `signoff sim` on commit afc3cc4, extracted core), so the worst of the 20 mismatch samples would fall from 33.8 dB to about 28.5 dB, under the specification's 30 dB. The lighter load was not run again on the redesigned servo, whose CI run gives 59.8 dB at tt without mismatch and 35.3 dB in the worst sample with the 0.3 pF load. A lighter load needs its own capacitance at the IF pin.
 
 ## Noise
 
-The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench takes every device's noise at the IF pin from a `.noise` run at the LO-off operating point, and counts the sources that act through the LO tail's gate, the IF node's load current and VB through their transfer with the LO running, measured with small injected tones. The rest keep their LO-off value, and the core pair's noise near the LO harmonics, which the LO folds into the IF, is not counted (note "Noise"). The noise figure takes that density and the mixer bench's HI gain at the same corner of the release run, against a 1 kohm source at 290 K. The double-sideband figure counts the source's noise in the RF and the image sideband; the single-sideband figure is 3 dB more.
+The noise figures are estimates. ngspice has no periodic noise analysis, so the noise bench takes every device's noise at the IF pin from a `.noise` run at the LO-off operating point, and counts the sources that act through the LO tail's gate, the IF node's load current and VB through their transfer with the LO running, measured with small injected tones. The rest keep their LO-off value, and the core pair's noise near the LO harmonics, which the LO folds into the IF, is not counted (note "Noise"). The noise figure takes that density and the mixer bench's HI gain at the same corner of the CI run, against a 1 kohm source at 290 K. The double-sideband figure counts the source's noise in the RF and the image sideband; the single-sideband figure is 3 dB more.
 
 | Corner | IF noise (nV/sqrt(Hz)) | HI gain (dB) | NF, DSB (dB) | NF, SSB (dB) |
 |---|---|---|---|---|
-| tt | 909 | 18.63 | 25.5 | 28.5 |
-| ss_cold | 843 | 19.37 | 24.1 | 27.1 |
-| ff_hot | 837 | 15.51 | 27.9 | 30.9 |
+| tt | 908 | 18.62 | 25.5 | 28.5 |
+| ss_cold | 841 | 19.36 | 24.1 | 27.1 |
+| ff_hot | 837 | 15.52 | 27.9 | 30.9 |
 | slown_fastp_hot | 882 | 17.92 | 25.9 | 29.0 |
 | ff_hot_high_rc | 896 | 16.26 | 27.7 | 30.7 |
 
-The largest sources at tt are the two R_B (421 nV/sqrt(Hz) each at the IF pin), the two core devices (381 each, mostly their 1/f noise at L = 0.15 um), the LO tail's own fingers (330 counted with the LO running) and the servo's R_X (202). The bias filters have a 20 kHz corner, so the reference's noise stays out of the IF band, and after a 1 us supply ramp the filtered gates settle within 1 mV in 47 to 61 us (VTAIL) and 63 to 83 us (VCAS) over the CI corners (startup bench, release run).
+The largest sources at tt are the two R_B (421 nV/sqrt(Hz) each at the IF pin), the two core devices (381 each, mostly their 1/f noise at L = 0.15 um), the LO tail's own fingers (330 counted with the LO running) and the servo's R_X (202). The bias filters have a 20 kHz corner, so the reference's noise stays out of the IF band, and after a 1 us supply ramp the filtered gates settle within 1 mV in 47 to 61 us (VTAIL) and 63 to 83 us (VCAS) over the CI corners (startup bench, CI run).
 
 ## Operating modes
 
@@ -149,7 +150,7 @@ HI gain against the LO amplitude at the gates, model at tt, with the transistor 
 
 ![gain against LO](model_gain_vs_lo.png)
 
-IF output spectrum at tt in the HI range, 1 mV RF (release run, mixer bench window, extracted core):
+IF output spectrum at tt in the HI range, 1 mV RF (CI run, mixer bench window, extracted core):
 
 ![IF spectrum](if_spectrum_tt.png)
 
@@ -161,7 +162,7 @@ Second-order response at tt, model with the IF limit (make sweep on 2e15fde):
 
 ![second order](model_second_order.png)
 
-IF response at the CI corners in both ranges (release run, if_response bench, extracted core):
+IF response at the CI corners in both ranges (CI run, mixer bench's three tones, extracted core):
 
 ![IF response](if_response.png)
 

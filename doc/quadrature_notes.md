@@ -49,32 +49,32 @@ The stages also recover the RF that four C_RF took from the shared pin: each cha
 
 ## The iq bench
 
-The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. An operating point of the quadrature mixer with the LO off gives each channel's VB and IFI. A held run with the LO running then holds each VB and each IFI, measures the current that each held IFI takes at two biases 60 mV apart below the LO-off VB and at two more 5 mV either side of the first estimate, and finds each channel's VB for its own load current, as the model bench's bias run does for one channel. The decks include the same circuit in the same order, so a mismatch sample draws the same devices in each. The transient starts each VB there, with the driver outputs at their mean with the LO running, and each servo trims its last millivolts. The window is 1 us from 3 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
+The iq bench (measure/iq_bench.py with benches/iq/) starts both channels warm, because a cold start with the LO start in it would cost about 11 us of two channels a run. An operating point of the quadrature mixer with the LO off gives each channel's VB and IFI. A held run with the LO running then holds each VB and each IFI, measures the current that each held IFI takes at two biases 60 mV apart below the LO-off VB and at two more 5 mV either side of the first estimate, and finds each channel's VB for its own load current, as the model bench's bias run does for one channel. The decks include the same circuit in the same order, so a mismatch sample draws the same devices in each. The transient starts each VB there, with the driver outputs at their mean with the LO running, and each servo trims its last millivolts. The window is 1 us from 2.5 us, whole periods of 1 MHz, and each half must hold its IF mean within 1 mV.
 
 The drift check caught each start that fell short:
 
 - Each channel's VB at its LO-off value less the shift that a single channel's bias run gives: the two channels' shared load runs 1.2 % under the single channel's, so at ss_cold the IF started 45 mV low, overshot by about 4 mV and still drifted by -1.5 and -1.8 mV (HI and LO) in a window from 3 us. A 4 us settle held every CI corner, but under mismatch the single channel's shift moved from 74 to 103 mV with its own draw, and made without mismatch it missed a sample's own shift by enough that the IF drifted by 4.8 mV at 4 us (sample 10 at tt).
-- With each channel's own held bias the IF drifted by at most 0.21 mV from 2 us over the ten samples at tt, but channel Q, whose LO starts at 45 degrees, starts up to 8 mV off and rings back with about 1 us (ff_hot_high_rc, a 6 us lab run of the bench's deck), and drifted by 1.2 mV from 2 us there. Neither a ramped LO nor channel Q's LO started at a zero crossing removed it, so the window opens at 3 us.
+- With each channel's own held bias the IF drifted by at most 0.21 mV from 2 us over the ten samples at tt, but channel Q, whose LO starts at 45 degrees, starts up to 8 mV off and rings back with about 1 us (ff_hot_high_rc, a 6 us lab run of the bench's deck), and drifted by 1.2 mV from 2 us there. Neither a ramped LO nor channel Q's LO started at a zero crossing removed it, so the window opens at 2.5 us, where channel Q drifts by at most 0.71 mV over the CI corners (ff_hot_high_rc) and 0.67 mV over the ten samples, and channel I by at most 0.19 mV.
 
 A DFT over two IF periods also reads a settling IF mean into the IF bin, which moved the phase by up to 0.3 degrees in windows whose mean drifted by 0.3 mV. Both IF phasors are fitted by least squares with a quadratic baseline and the 433, 866 and 868 MHz residues. Sub-windows of 0.5 us then agree within 0.07 degrees and 0.01 dB.
 
-A run simulates 6 us of the two channels, 2 us of it in the held run, and takes about 2.5 minutes of CPU.
+A run simulates about 4.7 us of the two channels, 1.2 us of it in the held run's four 0.31 us transients, and takes about 2 minutes of CPU.
 
 ## Current
 
-Supply current of each block at tt in HI with the LO running, from a 1.5 us lab run of the warm-started bench deck with each block on its own supply source (2f1bf53, schematic blocks, extracted cores):
+Supply current of each block at tt in the HI range with the LO running, from a 1.5 us lab run of the iq bench's warm deck with each block on a supply source of its own (commit 9ffc125, whose circuits are those of the CI run, schematic blocks and extracted cores):
 
 | Block | Current (uA) |
 |---|---|
 | ptat_ref | 20.2 |
-| iq_bias (the pfet diode and both IB copies) | 14.9 |
-| rf_stage I, rf_stage Q | 80.3 each |
+| iq_bias (the RF stages' replica, its pfet diode and copy) | 9.9 |
+| rf_stage I, rf_stage Q | 80.2 each |
 | dc_servo I, dc_servo Q | 4.9, 4.4 |
-| mixer_core I, mixer_core Q (LO driver, core and load, with the shared ILD) | 274.0 each |
-| Total | 752.9 |
+| mixer_core I, mixer_core Q (LO driver, core and load, with the shared load reference) | 273.9 each |
+| Total | 747.8 |
 
-The iq_idd_hi row allows 800 uA, so the margin is 47 uA. The plan aims at 700 uA, which needs the stages at about half their current, for example as complementary current-reuse stages. That aim is missed and listed in signoff/pending.
+The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, make mc-iq on 9ffc125); the specification sets the supply current at typical without mismatch.
 
 ## Noise
 
-On the LO-off `.noise` run at tt in HI (the iq_noise bench on 1ed904b), each IF pin carries 872 nV/sqrt(Hz) at 2 MHz, of which the channel's own RF stage gives 26 nV/sqrt(Hz) (0.09 % of the power) and the other channel's stage 0.04 nV/sqrt(Hz). The high-pass at each stage's output keeps the stage's baseband noise off the gates. A LO-off run does not convert the stage's noise at the RF: at 868 MHz the noise at the I stage's output, referred to the open-circuit RF source, is 8.64 nV/sqrt(Hz), about half of it (in power) the stage's own and the rest mostly the 1 kohm source, against about 105 nV/sqrt(Hz) of the core referred to the RF pin. Both figures are estimates; the single mixer's noise bench, which counts the bias paths with the LO running, was not run on the quadrature mixer.
+On the LO-off `.noise` run at tt in HI (the iq_noise bench on deae8bb), each IF pin carries 872 nV/sqrt(Hz) at 2 MHz, of which the channel's own RF stage gives 26 nV/sqrt(Hz) (0.09 % of the power) and the other channel's stage 0.5 nV/sqrt(Hz), through the shared bias. The high-pass at each stage's output keeps the stage's baseband noise off the gates. A LO-off run does not convert the stage's noise at the RF: at 868 MHz the noise at the I stage's output, referred to the open-circuit RF source, is 8.64 nV/sqrt(Hz), 52 % of it in power the stage's own (about 6.2 nV/sqrt(Hz)) and the rest mostly the 1 kohm source, against about 105 nV/sqrt(Hz) of the core referred to the RF pin. Both figures are estimates; the single mixer's noise bench, which counts the bias paths with the LO running, was not run on the quadrature mixer.

@@ -4,4 +4,4 @@ Two RF stages fed by copies of ptat_ref's XMLO (pfet_01v8 W = 10 um, L = 2 um, n
 
 **Cause.** The stage's current follows IB: V_G is IB times R_SR plus the replica's gate-source voltage, so the current moves by about 1.3 times the relative error of IB. The two copies alone differ by 2.65 % (sigma), so they set most of the spread. The stages' own spread (M1 against its replica, through 0.44 V of degeneration) is 1.4 % of current and 0.09 dB of gain.
 
-**Fix.** The copies that will feed the stages in the quadrature mixer need about four times the area of XMLO. Each copy as two series pairs of XMLO's unit (same W/L, four times the gate) gave 1.17 % (sigma) between copies and 0.13 dB (sigma) of gain ratio, 0.28 dB in the worst of 20 samples, in a variant of the pair bench that is not kept. iq_bias feeds the stages from two copies of 80 um2 each (eight units of W = 5 um, L = 2 um), and ptat_ref keeps only the single mixer's outputs. The quadrature mixer's mismatch run gives its gain ratio over both channels (note "Quadrature mixer").
+**Fix.** The copies that will feed the stages in the quadrature mixer need about four times the area of XMLO. Each copy as two series pairs of XMLO's unit (same W/L, four times the gate) gave 1.17 % (sigma) between copies and 0.13 dB (sigma) of gain ratio, 0.28 dB in the worst of 20 samples, in a variant of the pair bench that is not kept. Two copies of 80 um2 each in iq_bias were not enough either: near moderate inversion they still differed by 1.6 % and left the stages 2.4 % apart (sigma), with 31.8 dB of image rejection in the worst of 10 samples (review of the built quadrature mixer). Both stages now take their gate bias and cascode gate from one replica on one copy in iq_bias, so the copy's and the replica's mismatch move both stages alike, and only M1 against M1 and the two R_S remain between the channels (note "Quadrature mixer").
