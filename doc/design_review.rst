@@ -281,11 +281,11 @@ The quadrature version, menhalflo_iq, was planned against the findings below (de
      - Covered by
    * - The LO amplitude at the gates spreads by 6.2 % (sigma) in the single mixer's mismatch run, 5.4 % of it from inside the driver, and two drivers with their own reference diodes give about 0.6 dB of Q/I gain spread and about 22 dB of image rejection in the worst of 20 samples.
      - serious
-     - Both drivers' tails sit on ptat_ref's one filtered VTAIL. Over 10 mismatch samples at tt the gain ratio spreads by 0.21 dB (sigma), -0.44 dB in the worst sample (make mc-iq on 2f1bf53).
+     - Both drivers' tails sit on ptat_ref's one filtered VTAIL. Over 10 mismatch samples at tt the gain ratio spreads by 0.114 dB (sigma), -0.146 and +0.162 dB in the outermost samples, with the RF stages on one replica (iq bench on 7aacdac); with a replica for each stage it was 0.21 dB (make mc-iq on 2f1bf53).
      - row iq_image_rejection (10 samples at tt); row iq_gain_ratio at every CI corner.
    * - The CPU budget did not add up with the quadrature rows, the wake-up rows and the drawn tops.
      - serious for CI
-     - The quadrature rows run HI at every CI corner, LO at the three locked corners and 10 mismatch samples at tt, 18 runs in all, each from a warm start (5 us of two channels instead of about 11 us with the LO start). The budget still does not hold; the closing note and signoff/pending give what each run costs.
+     - The quadrature rows run HI at every CI corner, LO at the three locked corners and 10 mismatch samples at tt, 18 runs in all, each from a warm start (about 4.7 us of two channels instead of about 11 us with the LO start). The budget still does not hold: the CI run of deae8bb took 186.6 min of user CPU, 81 min of it in the mixer bench's ngspice analysis and 51 min in the iq bench's (3 us window start then, 2.5 us since); signoff/pending lists it.
      - the CPU time in the CI log; ci_cpu_time in signoff/pending.
    * - Four C_RF on the shared pin cost about 2.2 to 2.5 dB of gain and noise figure; the quadrature pin table lacked EN.
      - minor
@@ -297,15 +297,15 @@ The quadrature version, menhalflo_iq, was planned against the findings below (de
      - rows iq_gain_ratio and iq_phase_error at every CI corner; row iq_image_rejection.
    * - RF stages biased by their own threshold would spread by about 8 % of current and limit the image rejection to about 25 dB in the worst of 10 samples.
      - serious
-     - Each stage's current is set by 4.7 kohm of degeneration from a replica of its input device fed with IB, the IB copies have 80 um2 of gate each, the loads are 2.85 um wide, and both channels' load halves take one gate node. The stages alone spread by 1.4 % of current with ideal IB (note "rf_stage design notes"). Over 10 samples the worst image rejection is 31.99 dB, 36.9 to 53.8 dB in the other nine (make mc-iq on 2f1bf53): the row is met and the 35 dB aim is not.
-     - row iq_image_rejection; iq_image_rejection_aim in signoff/pending.
+     - Each stage's current is set by 4.7 kohm of degeneration from a replica of its input device fed with IB, both stages on one replica in iq_bias, the loads are 2.85 um wide, and both channels' load halves take one gate node. Over 10 samples at tt the worst image rejection is 38.7 dB, so the 35 dB aim is met (iq bench on 7aacdac); with a replica and an 80 um2 IB copy for each stage it was 31.99 dB (make mc-iq on 2f1bf53).
+     - row iq_image_rejection (10 samples at tt).
    * - Each RF stage's output follows VDD and would drive both gates in phase through C_RF, about 5 dB more supply ripple at the IF.
      - serious
      - A high-pass from the stage output to C_RF shunts the IF band to VSS: 0.81 pF into 12.9 kohm, -17.6 dB at 2 MHz for 1.2 dB at 868 MHz. With the ripple on the stage's own supply, the gate sees -43.7 to -50.7 dB of it at 2 MHz, 27 to 32 dB under the LO driver's path (rf_stage bench on 311ad0e).
      - the rf_stage bench (supply_gate_stage_db) at every CI corner; supply_rejection in signoff/pending until the supply-rejection bench runs on both tops.
    * - The quadrature current aim of 650 uA did not add up: two channels, one reference and two stages come to 765 to 790 uA.
      - moderate
-     - The README and the note give each block's current at tt (752.9 uA in all, 47 uA under the 800 uA row). The 700 uA aim needs stages at about half their current.
+     - The README and the note give each block's current at tt (747.8 uA in all, 52 uA under the 800 uA row). The 700 uA aim needs stages at about half their current.
      - row iq_idd_hi at tt; iq_idd_aim in signoff/pending.
    * - With its load on VDD an RF stage turns supply content near 866 to 870 MHz into RF at the gates; the reverse isolation through the cascode was estimated at about -70 dB by hand.
      - minor
@@ -313,11 +313,11 @@ The quadrature version, menhalflo_iq, was planned against the findings below (de
      - the rf_stage bench at every CI corner.
    * - Review of the built quadrature mixer: the iq bench with a 3 us settle failed its drift check at ss_cold in both ranges (-1.5 and -1.8 mV) and on mismatch samples (up to -3.3 mV), so those rows gave no value. The start took its LO-running shift from a single-channel bias run, which under mismatch drew its own devices and gave 74 to 103 mV against 83.5 mV.
      - serious
-     - The settle is 4 us (every CI corner and the 10 samples within 0.65 mV), and the single-channel bias run is made without mismatch, so that each channel's mismatch enters only through the quadrature mixer's own operating point (note "Quadrature mixer", section "The iq bench").
+     - Each channel's start comes from a held run of the quadrature mixer itself, with the same instance order and so the same draw: each VB and IFI held, the current of each held IFI at four biases with the LO running. The window opens at 2.5 us, and its halves differ by at most 0.71 mV over the CI corners and 0.67 mV over the samples (iq bench on 7aacdac). A bias run of one channel without mismatch left a sample 4.8 mV adrift at 4 us (note "Quadrature mixer", section "The iq bench").
      - the drift check in every iq run; every quadrature row at its corners and samples.
    * - The same review: the image rejection met its row by 1.8 dB (31.8 dB in the worst of 10 samples), mostly because the RF stages' currents differed by 2.4 % (sigma): each stage had its own replica on its own pfet copy, and the copies near moderate inversion differed by 1.6 %.
      - moderate
-     - Both stages take VG and their cascode gate from one replica on one copy in iq_bias, so the replica's and the copy's mismatch move both stages alike.
+     - Both stages take VG and their cascode gate from one replica on one copy in iq_bias, so the replica's and the copy's mismatch move both stages alike. The gain ratio's sigma fell from 0.21 to 0.114 dB and the worst image rejection rose to 38.7 dB over the 10 samples (iq bench on 7aacdac).
      - row iq_image_rejection (10 samples at tt); the figures of make mc-iq in the note "Quadrature mixer".
    * - The same review: each RF stage's output follows VDD, and at IF_I the stage's path alone gives -9.7 to -16.9 dB of supply ripple at 2 MHz over the CI corners (AC at the LO-off operating point), under the planned 0 dB row but above its -20 dB aim, and it will lead once the driver's path is cut.
      - moderate
@@ -337,7 +337,7 @@ The quadrature version, menhalflo_iq, was planned against the findings below (de
      - not covered; the single mixer's large-signal record does not include the stage.
    * - The same review: the supply current spreads from 699 to 841 uA over the 10 mismatch samples (sigma 45.5 uA), because every current hangs on the one reference.
      - minor
-     - None. The specification sets the supply current at typical without mismatch, which iq_idd_hi holds; the note gives the spread beside the budget.
+     - None. The specification sets the supply current at typical without mismatch, which iq_idd_hi holds; the README and the note give the spread (694 to 836 uA, sigma 45 uA) beside the budget.
      - row iq_idd_hi at tt; the mismatch run's idd_ua.
    * - The same review: the balance rows covered the HI range only, though the LO range's runs at tt, ss_cold and ff_hot already give its figures.
      - minor

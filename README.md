@@ -29,7 +29,7 @@ menhalflo-mixer is a sub-harmonic downconversion mixer IP for an 868 MHz low-pow
 
 The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias. Its loop crosses over at 140 to 250 kHz with the LO off and somewhat lower with the LO running, and an RC section at its output turns the loop's residue at the IF to near -270 degrees, where it barely moves the gain. A 2 Mohm filter at the OTA's input keeps a large IF from being rectified in the input pair, and MODE doubles the servo's transconductance in the LO range, where the core gain is halved. After the LO starts, a slew assist pulls VB down once IFI has stayed below 0.4 VDD for 0.4 to 1 us, so it ignores the troughs of a large IF and releases as soon as IFI rises past the threshold. IF settles within 3 mV of its final level 5.6 to 8.7 us after the LO starts over the CI corners in both ranges (recovery bench on commit 7c35dd8, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit, and 40 mV of RF moves the IF DC by under 3 mV (note "Large-signal record").
 
-Every bias mirror whose output current flows in the signal path takes its gate through an RC filter with its corner near 20 kHz: the LO tail (its reference diode sits in ptat_ref, which hands the filtered gate voltage VTAIL to the driver), the load halves and the cascode gate. With a smaller R_B and the servo's output filter kept quiet, the IF output noise at 2 MHz fell from 6.75 uV/sqrt(Hz) to 0.84 to 0.91 uV/sqrt(Hz), a double-sideband noise figure of 24.1 to 27.9 dB against the 1 kohm source (release run of commit fbe3624, extracted core, an estimate). The noise bench estimates it from a LO-off `.noise` run with the main bias paths counted through their transfer with the LO running (note "Noise").
+Every bias mirror whose output current flows in the signal path takes its gate through an RC filter with its corner near 20 kHz: the LO tail (its reference diode sits in ptat_ref, which hands the filtered gate voltage VTAIL to the driver), the load halves and the cascode gate. With a smaller R_B and the servo's output filter kept quiet, the IF output noise at 2 MHz fell from 6.75 uV/sqrt(Hz) to 0.84 to 0.91 uV/sqrt(Hz), a double-sideband noise figure of 24.1 to 27.9 dB against the 1 kohm source (CI run of commit deae8bb, extracted core, an estimate). The noise bench estimates it from a LO-off `.noise` run with the main bias paths counted through their transfer with the LO running (note "Noise").
 
 mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl on the kit's device generators and simulated from its extraction. ptat_ref and dc_servo are still schematic blocks. model/shm_pair.va is the Verilog-A model of the pair and its load, with parameters from block runs of the drawn core at each corner. The datasheet (doc/datasheet.md) gives the characteristics, modes, recovery times and plots.
 
@@ -61,41 +61,53 @@ Supply current of each block at tt in the HI range with the LO running, from a 1
 | mixer_core I, mixer_core Q (LO driver, core and load, with the shared load reference) | 273.9 each |
 | Total | 747.8 |
 
-The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, make mc-iq on 9ffc125); the specification sets the supply current at typical without mismatch.
+The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, iq bench on 7aacdac); the specification sets the supply current at typical without mismatch.
 
 ## Results
 
-The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc) from `signoff run signoff/mixer.toml --release` on commit fbe3624 and `signoff run signoff/mixer_core.toml --release` on commit 28345c7 (the drawn core and its configuration are the same at both), both SIGNOFF PASS. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref and dc_servo as schematic blocks; signoff's own table labels them "met on the schematic" because those two blocks are not drawn. The datasheet (doc/datasheet.md) gives minimum, typical and maximum figures with their runs.
+The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc). The single mixer's figures come from the CI run (`.ci/run` on a clean clone) of commit deae8bb, SIGNOFF PASS for both configurations; the quadrature rows come from the iq bench on commit 7aacdac (`signoff sim signoff/mixer.toml iq` at the rows' corners and samples), whose single-mixer circuits and benches are those of deae8bb. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref, dc_servo, rf_stage and iq_bias as schematic blocks; signoff's own table labels them "met on the schematic" because those blocks are not drawn. The datasheet (doc/datasheet.md) gives minimum, typical and maximum figures with their runs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Main function, HI gain at typical | at least 12 dB | 18.63 dB | tt | extracted core |
-| Conversion gain, HI range | at least 12 dB | 15.51 dB | ff_hot (19.37 at ss_cold, 18.63 at tt) | extracted core |
-| Conversion gain, LO range | at least 5 dB | 13.68 dB | ff_hot (15.65 at ss_cold, 15.26 at tt) | extracted core |
-| LO at 433 MHz at the IF output, below the per-gate LO | at least 30 dB | 31.60 dB | tt, worst of 20 mismatch samples | extracted core |
+| Main function, HI gain at typical | at least 12 dB | 18.62 dB | tt | extracted core |
+| Conversion gain, HI range | at least 12 dB | 15.52 dB | ff_hot (19.36 at ss_cold, 18.62 at tt) | extracted core |
+| Conversion gain, LO range | at least 5 dB | 13.69 dB | ff_hot (15.64 at ss_cold, 15.26 at tt) | extracted core |
+| LO at 433 MHz at the IF output, below the per-gate LO | at least 30 dB | 35.32 dB | tt, worst of 20 mismatch samples | extracted core |
 | Supply current, HI range | at most 400 uA | 300.0 uA | tt | extracted core |
 | Supply current, LO range | at most 340 uA | 260.2 uA | tt | extracted core |
-| IF output DC less half the supply, both ranges | within 40 mV | -3.34 mV | ff_hot, LO range | extracted core |
-| IF output DC, HI range, mismatch (project row) | within 40 mV | 21.54 mV | tt, worst of 20 samples | extracted core |
-| IF gain spread over 1.5 to 2.5 MHz, both ranges (project row, mixer bench) | at most 0.5 dB | 0.382 dB | ff_hot, LO range (0.20 to 0.37 elsewhere) | extracted core |
-| IF output noise at 2 MHz, HI range (project row) | at most 1500 nV/sqrt(Hz) | 909 nV/sqrt(Hz) | tt (837 to 896 elsewhere) | estimate, extracted core |
-| DC servo phase margin, both ranges, the lower of LO off and LO running | at least 45 deg | 49.8 deg | tt, LO range, LO off (53.7 with the LO running) | extracted core |
+| IF output DC less half the supply, both ranges | within 40 mV | -3.55 mV | ff_hot, HI range | extracted core |
+| IF output DC, HI range, mismatch (project row) | within 40 mV | -15.30 mV | tt, worst of 20 samples | extracted core |
+| IF output DC, HI range, standard deviation over the samples (project row) | at most 8 mV | 5.83 mV | tt, 20 samples | extracted core |
+| IF gain spread over 1.5 to 2.5 MHz, both ranges (project row, mixer bench) | at most 0.5 dB | 0.401 dB | ff_hot, LO range (0.21 to 0.37 elsewhere) | extracted core |
+| IF output noise at 2 MHz, HI range (project row) | at most 1500 nV/sqrt(Hz) | 908 nV/sqrt(Hz) | tt (837 to 896 elsewhere) | estimate, extracted core |
+| DC servo phase margin, both ranges, the lower of LO off and LO running | at least 45 deg | 50.4 deg | tt, LO range, LO off (54.2 with the LO running) | extracted core |
 | PTAT reference settling, 1 us ramp | at most 10 us | 1.03 us | ss_cold | schematic ptat_ref, extracted core as load |
-| PTAT reference settling, 1 ms ramp | at most 1010 us | 921 us | ss_cold | schematic ptat_ref, extracted core as load |
+| PTAT reference settling, 1 ms ramp | at most 1010 us | 922 us | ss_cold | schematic ptat_ref, extracted core as load |
 | PTAT reference current | at least 1 uA | 3.56 uA | ss_cold | schematic ptat_ref, extracted core as load |
 | Model less transistors, HI gain | within 1 dB | +0.88 dB | ff_hot (+0.24 to +0.34 elsewhere) | model, parameters from the extracted core |
-| Model HI gain at typical (project row) | at least 12 dB | 18.96 dB | tt | model |
+| Model HI gain at typical (project row) | at least 12 dB | 18.95 dB | tt | model |
 | Model less transistors, HI gain at 90 mV of RF (project row) | within 1 dB | +0.10 dB | tt | model against extracted core |
 | Transistors' compression at 90 mV of RF (project row) | at least 1 dB | 1.81 dB | tt | extracted core |
 | LO amplitude at the weaker gate, drawn core (project row, signoff/mixer_core.toml) | at least 100 mV | 116.2 mV | ss_cold | extracted core |
 | RF amplitude at 1 dB compression (stretch) | at least 10 mV | 50.7 mV | slown_fastp_hot | model with its IF limit |
-| LO feedthrough (stretch) | at least 40 dB | 31.60 dB, missed | tt, 4 of 20 samples under 40 dB | extracted core |
+| LO feedthrough (stretch) | at least 40 dB | 35.32 dB, missed | tt, 3 of 20 samples under 40 dB | extracted core |
+| Quadrature: each channel's gain, HI range (project row) | at least 12 dB | 17.77 dB | ff_hot_high_rc (20.88 at tt) | extracted cores |
+| Quadrature: each channel's gain, LO range (project row) | at least 5 dB | 16.56 dB | ff_hot (16.85 at ss_cold, 17.60 at tt) | extracted cores |
+| Quadrature: gain ratio Q/I, HI range (project row) | within 0.2 dB | -0.018 dB | ff_hot | extracted cores |
+| Quadrature: gain ratio Q/I, LO range (project row) | within 0.2 dB | -0.018 dB | ff_hot | extracted cores |
+| Quadrature: phase of Q against I less 90 degrees, HI range (project row) | within 1.5 deg | -0.30 deg | ff_hot_high_rc | extracted cores |
+| Quadrature: phase error, LO range (project row) | within 1.5 deg | -0.18 deg | ss_cold | extracted cores |
+| Quadrature: image rejection from ratio and phase, HI range (project row) | at least 30 dB | 38.7 dB | tt, worst of 10 mismatch samples (51.3 to 59.6 dB at the corners) | extracted cores |
+| Quadrature: 433 MHz at each IF pin below its per-gate LO, HI range (project row) | at least 30 dB | 38.1 dB | tt, worst of 10 samples | extracted cores |
+| Quadrature: IF DC less half the supply, HI range, corners and samples (project row) | within 40 mV | -17.8 mV | tt, worst of 10 samples | extracted cores |
+| Quadrature: IF DC less half the supply, LO range (project row) | within 40 mV | -3.40 mV | ff_hot | extracted cores |
+| Quadrature: supply current, HI range (project row) | at most 800 uA | 747.8 uA | tt | extracted cores |
 
-The tightest rows are the model's agreement at ff_hot, 0.12 dB inside its limit (the 0.5 dB aim is missed there), the LO feedthrough in the worst mismatch sample, 1.6 dB above its limit, the servo's phase margin, 4.8 degrees above its limit with the LO off, and the IF gain spread at ff_hot in the LO range, 0.12 dB inside the project row's limit. The LO feedthrough's worst sample was 35.3 dB in the release run of 28345c7, before the detector's last change. Between the two runs the samples' gains agree within about 0.1 dB while their feedthrough differs by up to 17 dB, which we have not explained; the feedthrough comes from the core's and the driver's mismatch, which that change did not touch. The noise row is met with 590 nV/sqrt(Hz) to spare, and its 750 nV/sqrt(Hz) aim is missed at every corner. The LO feedthrough stretch row (40 dB) is missed by 4 of the 20 mismatch samples. Both planted circuit faults and the layout fault are caught.
+The tightest rows are the model's agreement at ff_hot, 0.12 dB inside its limit (the 0.5 dB aim is missed there), the IF gain spread at ff_hot in the LO range, 0.10 dB inside the project row's limit, the servo's phase margin, 5.4 degrees above its limit with the LO off, and the LO feedthrough in the worst mismatch sample, 5.3 dB above its limit. The servo's tails were rebuilt for a smaller IF DC spread (5.8 mV sigma against 10.6 mV, note "dc_servo design notes"); ngspice draws a sample's mismatch in the netlist's instance order, so the two added devices drew every core and driver device again, and the samples of runs before and after can only be compared as distributions. That most likely explains why the worst LO feedthrough sample moved from 31.6 dB (fbe3624) to 35.3 dB with no change to the core. The noise row is met with 590 nV/sqrt(Hz) to spare, and its 750 nV/sqrt(Hz) aim is missed at every corner. The LO feedthrough stretch row (40 dB) is missed by 3 of the 20 mismatch samples. The quadrature mixer meets its image-rejection aim of 35 dB in all 10 samples and misses its 700 uA aim (747.8 uA). Both planted circuit faults and the layout fault are caught.
 
-The mixer bench starts the LO from the LO-off operating point, opens its 4 us window 10 us later and fails a window whose halves differ by more than 1 mV; in the release run they differed by -0.20 to +0.15 mV. The model's compression point is lower than before because the model now runs out of IF headroom where the transistors do (note "Verilog-A model notes").
+The mixer bench starts the LO from the LO-off operating point, opens its 4 us window 10 us later and fails a window whose halves differ by more than 1 mV; in the CI run they differed by -0.19 to +0.11 mV. The iq bench starts both channels from each channel's own bias with the LO running and fails a window whose halves differ by more than 1 mV; they differ by at most 0.71 mV (note "Quadrature mixer").
 
-Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run; recovery and power-up were run again on the redesigned servo, the crossings and the LO-range mismatch run were not. The layout and its extraction are in the note "mixer_core layout", the model's records in the note "Model sweeps at tt", the transistors' large-signal record in the note "Large-signal record", and the noise estimate in the note "Noise". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
+Figures outside CI (the crossings, the LO-range mismatch run, recovery and power-up) are in the note "Corners, crossings and recovery", each with its run; recovery and power-up were run again on the redesigned servo, but not after its tails were rebuilt, and the crossings and the LO-range mismatch run were not. The layout and its extraction are in the note "mixer_core layout", the model's records in the note "Model sweeps at tt", the transistors' large-signal record in the note "Large-signal record", the noise estimate in the note "Noise", and the quadrature version in the notes "Quadrature mixer" and "rf_stage design notes". signoff/pending holds what is not met or not built, and doc/design_review.rst gives the test or run that covers each finding of the reviews.
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # menhalflo-mixer datasheet
 
-menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power receiver in SKY130. A balanced pair of nfet_01v8 devices in weak inversion takes a 433 MHz LO in antiphase at its gates and the RF in phase, and its summed drain current carries the 2 LO - RF product at the 2 MHz IF. The fundamental products cancel in the sum, so the synthesizer runs at half the RF and needs no doubler. A PTAT reference, an LO driver, a PMOS load with a range switch and a DC servo that holds the IF at mid-supply complete the IP. It draws about 300 uA in the HI range and 260 uA in the LO range at typical.
+menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power receiver in SKY130. A balanced pair of nfet_01v8 devices in weak inversion takes a 433 MHz LO in antiphase at its gates and the RF in phase, and its summed drain current carries the 2 LO - RF product at the 2 MHz IF. The fundamental products cancel in the sum, so the synthesizer runs at half the RF and needs no doubler. A PTAT reference, an LO driver, a PMOS load with a range switch and a DC servo that holds the IF at mid-supply complete the IP. It draws about 300 uA in the HI range and 260 uA in the LO range at typical. A quadrature version, menhalflo_iq, holds two such channels on an octature LO with an RF stage each, for a receiver that rejects the image in the IF (section "Quadrature version").
 
 ```
  LOP, LON --> lo_driver --C_LO--> G1, G2 <--C_RF-- RF
@@ -136,13 +136,68 @@ The second-order response is strong. The RF reaches both gates in phase, so two 
 
 The servo holds the IF's mean near mid-supply with a large IF: against its value at 1 mV of RF it moves by -1.2 mV at ss_cold and +2.3 mV at tt with 40 mV, and by -5.9 and +5.4 mV with 80 mV (make large-signal on b95c392). Before the servo's redesign 80 mV moved it by +44.8 mV at ss_cold, because the IFI troughs tripped the slew assist (note "IF DC at a large RF").
 
+## Quadrature version
+
+menhalflo_iq holds two channels of the blocks above, I and Q, on one RF pin. The I channel's core takes the LO at 0 and 180 degrees, the Q channel's at 45 and 225 degrees, so their 2LO products are 90 degrees apart, and with the RF above 2LO the Q channel's IF lags the I channel's by 90 degrees. A receiver combines the two IF outputs (for example I plus Q shifted by 90 degrees) to reject the image at 864 MHz. Each channel has an RF stage of its own, a cascoded, degenerated common-source nfet with a high-pass to its core that shunts the IF band, which keeps each channel's gate modulation off the other channel (note "Quadrature mixer"). Both channels share the reference and the filtered bias nodes, and each has its own DC servo.
+
+```
+                        +--> rf_stage I --> mixer_core I (LOIP 0, LOIN 180 deg) --> IF_I
+ RF (from the LNA) -----+                          ^ VB_I <-- dc_servo I
+                        +--> rf_stage Q --> mixer_core Q (LOQP 45, LOQN 225 deg) --> IF_Q
+                                                   ^ VB_Q <-- dc_servo Q
+ ptat_ref and iq_bias: one filtered VTAIL for both LO tails, one load reference, one RF stage bias
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.7 to 1.9 V |
+| VSS | ground | one ground, which also taps the substrate |
+| RF | input | 868 MHz from the LNA, characterised from a 1 kohm source, AC coupled inside each RF stage |
+| LOIP, LOIN | input | 433 MHz at 0 and 180 degrees, 0.4 V peak differential from 50 ohm on each side, AC coupled inside |
+| LOQP, LOQN | input | 433 MHz at 45 and 225 degrees, the same level |
+| MODE | input | static CMOS level: VDD selects the HI range, VSS the LO range, both channels |
+| IF_I, IF_Q | output | the two IF outputs at mid-supply DC, each through 9.4 kohm of R_F, characterised into 0.3 pF each |
+
+The power-down pin EN is not built yet.
+
+The gain ratio is the Q channel's 2 MHz IF amplitude over the I channel's, the phase error the phase of Q against I less 90 degrees, and the image rejection the ratio of wanted to image response that an ideal IF combiner gets from them, (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2). Sources: the iq bench on commit 7aacdac (`signoff sim signoff/mixer.toml iq`), HI at the five CI corners, LO at tt, ss_cold and ff_hot, and 10 fixed-seed mismatch samples at tt in HI, extracted cores with the other blocks as schematics; these are the runs and seeds of the quadrature rows in CI. Each run starts warm and reads both IF pins over 1 us (note "Quadrature mixer", section "The iq bench").
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, the lower channel, HI | corners | 17.77 (ff_hot_high_rc) | 20.88 | 20.88 (tt) | dB | iq bench, extracted cores |
+| Conversion gain, the lower channel, HI | mismatch, tt | 19.09 | 20.75 (mean) | 22.87 | dB | iq bench, extracted cores |
+| Conversion gain, the lower channel, LO | tt, ss_cold, ff_hot | 16.56 (ff_hot) | 17.60 | 17.60 (tt) | dB | iq bench, extracted cores |
+| Gain ratio Q/I, HI | corners | -0.018 (ff_hot) | -0.011 | -0.002 (slown_fastp_hot) | dB | iq bench, extracted cores |
+| Gain ratio Q/I, HI | mismatch, tt | -0.146 | +0.010 (mean) | +0.162 | dB | iq bench, extracted cores, sigma 0.114 dB |
+| Gain ratio Q/I, LO | tt, ss_cold, ff_hot | -0.018 (ff_hot) | -0.011 | -0.008 (ss_cold) | dB | iq bench, extracted cores |
+| Phase of Q against I less 90 degrees, HI | corners | -0.30 (ff_hot_high_rc) | -0.10 | -0.10 (tt) | deg | iq bench, extracted cores |
+| Phase error, HI | mismatch, tt | -0.79 | -0.15 (mean) | +0.31 | deg | iq bench, extracted cores, sigma 0.41 deg |
+| Phase error, LO | tt, ss_cold, ff_hot | -0.18 (ss_cold) | -0.11 | -0.07 (ff_hot) | deg | iq bench, extracted cores |
+| Image rejection, ideal IF combiner, HI | corners | 51.3 (ff_hot_high_rc) | 59.6 | 59.6 (tt) | dB | iq bench, extracted cores |
+| Image rejection, ideal IF combiner, HI | mismatch, tt | 38.7 | 44.1 (mean) | 49.6 | dB | iq bench, extracted cores |
+| Image rejection, ideal IF combiner, LO | tt, ss_cold, ff_hot | 55.9 (ss_cold) | 58.5 | 58.6 (ff_hot) | dB | iq bench, extracted cores |
+| 433 MHz at an IF pin, below its per-gate LO, HI | corners | 58.8 (ss_cold) | 58.9 | 62.8 (ff_hot_high_rc) | dB | iq bench, extracted cores |
+| 433 MHz at an IF pin, below its per-gate LO, HI | mismatch, tt | 38.1 | 42.3 (mean) | 48.2 | dB | iq bench, extracted cores |
+| IF DC less VDD / 2, the larger channel, HI | corners | -3.76 (ff_hot) | -1.24 | +1.38 (ss_cold) | mV | iq bench, extracted cores |
+| IF DC less VDD / 2, the larger channel, HI | mismatch, tt | -17.8 | -1.9 (mean) | +13.8 | mV | iq bench, extracted cores |
+| IF DC less VDD / 2, the larger channel, LO | tt, ss_cold, ff_hot | -3.40 (ff_hot) | -2.07 | -0.68 (ss_cold) | mV | iq bench, extracted cores |
+| Supply current, HI | corners | 538.5 (ss_cold) | 747.8 | 1009.4 (ff_hot) | uA | iq bench, extracted cores |
+| Supply current, HI | mismatch, tt | 694.0 | 748.5 (mean) | 835.7 | uA | iq bench, extracted cores |
+| Supply current, LO | tt, ss_cold, ff_hot | 482.6 (ss_cold) | 669.1 | 902.6 (ff_hot) | uA | iq bench, extracted cores |
+
+The supply current applies at tt, where the HI range draws 747.8 uA against the 800 uA of the row iq_idd_hi; the README gives each block's share. The noise at each IF pin on the LO-off `.noise` run at tt in HI is 872 nV/sqrt(Hz), of which each channel's RF stage gives 26 nV/sqrt(Hz) (iq_noise bench on deae8bb, an estimate that does not count the stage's own noise converted from the RF; at 868 MHz the stage adds about 6.2 nV/sqrt(Hz) referred to the source, against about 105 nV/sqrt(Hz) of the core referred to the RF pin).
+
+IF spectra of both channels at tt in the HI range, 1 mV of RF (iq bench window on 7aacdac, extracted cores). Channel Q's skirt is its IF mean still settling by 0.5 mV across the window:
+
+![quadrature IF spectra](iq_spectra_tt.png)
+
 ## Model
 
 model/shm_pair.va is the pair as two exponential devices on one held total current driving R_IF and C_IF, with the IF limited at the knees of the load and the core (note "Verilog-A model notes"). Its parameters at each corner come from block runs of the drawn core, and it reads 0.27 to 0.84 dB above the extracted-core transistors in the HI range over the CI corners at 1 mV (model bench on 5000fbb and 2e15fde, 0.27 to 0.85 dB in the release run before the limit). `make sweep` records its gain against LO amplitude, compression, two-tone products of second and third order and spurious responses at tt (note "Model sweeps at tt", make sweep on 2e15fde).
 
 ## Layout
 
-mixer_core (lo_driver, shm_core and if_load) is drawn with the kit's device generators and covers 10087 um2. ptat_ref and dc_servo are not drawn yet. The core passes DRC in KLayout and Magic and matches its schematic in netgen (core run).
+mixer_core (lo_driver, shm_core and if_load) is drawn with the kit's device generators and covers 10087 um2. ptat_ref, dc_servo, rf_stage and iq_bias are not drawn yet. The core passes DRC in KLayout and Magic and matches its schematic in netgen (core run).
 
 ## Plots
 

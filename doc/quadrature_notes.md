@@ -73,7 +73,23 @@ Supply current of each block at tt in the HI range with the LO running, from a 1
 | mixer_core I, mixer_core Q (LO driver, core and load, with the shared load reference) | 273.9 each |
 | Total | 747.8 |
 
-The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, make mc-iq on 9ffc125); the specification sets the supply current at typical without mismatch.
+The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, iq bench on 7aacdac); the specification sets the supply current at typical without mismatch.
+
+## Results
+
+The quadrature rows, from the iq bench on 7aacdac at their corners and samples (the runs and seeds of CI), extracted cores with the other blocks as schematics:
+
+| Figure | HI, CI corners | HI, 10 samples at tt | LO, tt, ss_cold, ff_hot |
+|---|---|---|---|
+| Gain of the lower channel (dB) | 17.77 (ff_hot_high_rc) to 20.88 (tt) | 19.09 to 22.87 | 16.56 (ff_hot) to 17.60 (tt) |
+| Gain ratio Q/I (dB) | -0.018 to -0.002 | -0.146 to +0.162 (sigma 0.114) | -0.018 to -0.008 |
+| Phase error (deg) | -0.30 to -0.10 | -0.79 to +0.31 (sigma 0.41) | -0.18 to -0.07 |
+| Image rejection (dB) | 51.3 to 59.6 | 38.7 to 49.6 | 55.9 to 58.6 |
+| LO feedthrough, the weaker channel (dB) | 58.8 to 62.8 | 38.1 to 48.2 | |
+| IF DC of the larger channel (mV) | -3.76 to +1.38 | -17.8 to +13.8 | -3.40 to -0.68 |
+| Supply current (uA) | 538.5 (ss_cold) to 1009.4 (ff_hot), 747.8 at tt | 694.0 to 835.7 | 669.1 at tt |
+
+The channels stay balanced over the corners to within 0.02 dB and 0.3 degrees, so the image rejection under mismatch comes from the devices' spread: the gain ratio's 0.114 dB and the phase's 0.41 degrees (sigma). With a replica and a pfet copy for each RF stage instead of one shared replica, the gain ratio spread by 0.21 dB (sigma) and the worst of the same 10 seeds gave 31.99 dB (make mc-iq on 2f1bf53, whose servo had one unit per tail, so its samples drew other devices).
 
 ## Noise
 
