@@ -285,8 +285,8 @@ The quadrature version, menhalflo_iq, was planned against the findings below (de
      - row iq_image_rejection (10 samples at tt); row iq_gain_ratio at every CI corner.
    * - The CPU budget did not add up with the quadrature rows, the wake-up rows and the drawn tops.
      - serious for CI
-     - The quadrature rows run HI at every CI corner, LO at the three locked corners and 10 mismatch samples at tt, 18 runs in all, each from a warm start (about 4.7 us of two channels instead of about 11 us with the LO start). The budget still does not hold: the CI run of deae8bb took 186.6 min of user CPU, 81 min of it in the mixer bench's ngspice analysis and 51 min in the iq bench's (3 us window start then, 2.5 us since); signoff/pending lists it.
-     - the CPU time in the CI log; ci_cpu_time in signoff/pending.
+     - The quadrature rows run HI at every CI corner, LO at the three locked corners and 10 mismatch samples at tt, 18 runs in all, each from a warm start (about 4.7 us of two channels instead of about 11 us with the LO start). The CI run of 7809b26 took 21 min 53 s on 8 cores and 122.2 min of user and 1.7 min of system CPU, within the 150 minutes: 53.6 min of it in the mixer bench's ngspice analysis and 25.1 min in the iq bench's.
+     - the CPU time in the CI log and the closing notes.
    * - Four C_RF on the shared pin cost about 2.2 to 2.5 dB of gain and noise figure; the quadrature pin table lacked EN.
      - minor
      - The RF stages take the C_RF off the pin: each channel reads 20.9 dB at tt against 15.7 dB with both cores on the pin and 18.6 dB for the single mixer (note "Quadrature mixer"). EN comes with power-down.

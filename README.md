@@ -27,9 +27,9 @@ menhalflo-mixer is a sub-harmonic downconversion mixer IP for an 868 MHz low-pow
                      +----------------------+
 ```
 
-The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias. Its loop crosses over at 140 to 250 kHz with the LO off and somewhat lower with the LO running, and an RC section at its output turns the loop's residue at the IF to near -270 degrees, where it barely moves the gain. A 2 Mohm filter at the OTA's input keeps a large IF from being rectified in the input pair, and MODE doubles the servo's transconductance in the LO range, where the core gain is halved. After the LO starts, a slew assist pulls VB down once IFI has stayed below 0.4 VDD for 0.4 to 1 us, so it ignores the troughs of a large IF and releases as soon as IFI rises past the threshold. IF settles within 3 mV of its final level 5.6 to 8.7 us after the LO starts over the CI corners in both ranges (recovery bench on commit 7c35dd8, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit, and 40 mV of RF moves the IF DC by under 3 mV (note "Large-signal record").
+The core current is PTAT, and an exponential pair's mixing transconductance is I_tot/(n V_T) times I2(x)/I0(x), so the gain is set by a ratio of like resistors. The LO driver's tail is PTAT as well, which holds the LO swing over temperature. The DC servo holds the IF node at mid-supply through the core gate bias. Its loop crosses over at 140 to 250 kHz with the LO off and somewhat lower with the LO running, and an RC section at its output turns the loop's residue at the IF to near -270 degrees, where it barely moves the gain. A 2 Mohm filter at the OTA's input keeps a large IF from being rectified in the input pair, and MODE doubles the servo's transconductance in the LO range, where the core gain is halved. After the LO starts, a slew assist pulls VB down once IFI has stayed below 0.4 VDD for 0.4 to 1 us, so it ignores the troughs of a large IF and releases as soon as IFI rises past the threshold. IF settles within 3 mV of its final level 5.6 to 8.7 us after the LO starts over the CI corners in both ranges (recovery bench on commit 7c35dd8, before the servo's tails were rebuilt, extracted core, note "Corners, crossings and recovery"), a characteristic with no limit, and 40 mV of RF moves the IF DC by under 3 mV (note "Large-signal record").
 
-Every bias mirror whose output current flows in the signal path takes its gate through an RC filter with its corner near 20 kHz: the LO tail (its reference diode sits in ptat_ref, which hands the filtered gate voltage VTAIL to the driver), the load halves and the cascode gate. With a smaller R_B and the servo's output filter kept quiet, the IF output noise at 2 MHz fell from 6.75 uV/sqrt(Hz) to 0.84 to 0.91 uV/sqrt(Hz), a double-sideband noise figure of 24.1 to 27.9 dB against the 1 kohm source (CI run of commit deae8bb, extracted core, an estimate). The noise bench estimates it from a LO-off `.noise` run with the main bias paths counted through their transfer with the LO running (note "Noise").
+Every bias mirror whose output current flows in the signal path takes its gate through an RC filter with its corner near 20 kHz: the LO tail (its reference diode sits in ptat_ref, which hands the filtered gate voltage VTAIL to the driver), the load halves and the cascode gate. With a smaller R_B and the servo's output filter kept quiet, the IF output noise at 2 MHz fell from 6.75 uV/sqrt(Hz) to 0.84 to 0.91 uV/sqrt(Hz), a double-sideband noise figure of 24.1 to 27.9 dB against the 1 kohm source (CI run of commit 7809b26, extracted core, an estimate). The noise bench estimates it from a LO-off `.noise` run with the main bias paths counted through their transfer with the LO running (note "Noise").
 
 mixer_core (lo_driver, shm_core and if_load) is drawn by layout/mixer_core.tcl on the kit's device generators and simulated from its extraction. ptat_ref and dc_servo are still schematic blocks. model/shm_pair.va is the Verilog-A model of the pair and its load, with parameters from block runs of the drawn core at each corner. The datasheet (doc/datasheet.md) gives the characteristics, modes, recovery times and plots.
 
@@ -61,11 +61,11 @@ Supply current of each block at tt in the HI range with the LO running, from a 1
 | mixer_core I, mixer_core Q (LO driver, core and load, with the shared load reference) | 273.9 each |
 | Total | 747.8 |
 
-The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, iq bench on 7aacdac); the specification sets the supply current at typical without mismatch.
+The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed; it needs RF stages at about half their current, for example complementary current-reuse stages. Every current follows the one reference, so over 10 mismatch samples at tt the total spreads from 694 to 836 uA (sigma 45 uA, CI run of 7809b26); the specification sets the supply current at typical without mismatch.
 
 ## Results
 
-The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc). The single mixer's figures come from the CI run (`.ci/run` on a clean clone) of commit deae8bb, SIGNOFF PASS for both configurations; the quadrature rows come from the iq bench on commit 7aacdac (`signoff sim signoff/mixer.toml iq` at the rows' corners and samples), whose single-mixer circuits and benches are those of deae8bb. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref, dc_servo, rf_stage and iq_bias as schematic blocks; signoff's own table labels them "met on the schematic" because those blocks are not drawn. The datasheet (doc/datasheet.md) gives minimum, typical and maximum figures with their runs.
+The table gives the worst figure of each row over the CI corners (tt, ss_cold, ff_hot, slown_fastp_hot and ff_hot_high_rc). They come from the CI run (`.ci/run` on a clean clone) of commit 7809b26, SIGNOFF PASS for both configurations; the same figures came from the iq bench on 7aacdac and the CI run of deae8bb, whose circuits and benches are those of 7809b26 for the quadrature and the single mixer respectively. Every whole-mixer figure comes from the extracted core (capacitance only) with ptat_ref, dc_servo, rf_stage and iq_bias as schematic blocks; signoff's own table labels them "met on the schematic" because those blocks are not drawn. The datasheet (doc/datasheet.md) gives minimum, typical and maximum figures with their runs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|

@@ -37,7 +37,7 @@ menhalflo-mixer is a sub-harmonic downconversion mixer for an 868 MHz low-power 
 
 The conversion gain is the IF amplitude at 2 MHz against the RF source's 1 mV peak open-circuit amplitude. Corner figures are the least (min) and greatest (max) over the five CI corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), slown_fastp_hot (kit fs: slow NMOS and fast PMOS, 1.7 V, 85 C, resistors low, capacitors high) and ff_hot_high_rc (ff, 1.9 V, 85 C, high). Typical is tt. Mismatch figures come from 20 fixed-seed samples at tt.
 
-Sources. CI run: `signoff run signoff/mixer.toml` through `.ci/run` on a clean clone of commit deae8bb, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on commit 28345c7, whose drawn core and configuration are those of fbe3624, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the CI run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
+Sources. CI run: `signoff run signoff/mixer.toml` through `.ci/run` on a clean clone of commit 7809b26, whole mixer with the extracted core (capacitance only) and ptat_ref and dc_servo as schematic blocks. Core run: `signoff run signoff/mixer_core.toml --release` on commit 28345c7, whose drawn core and configuration are those of fbe3624, extracted core alone, with ptat_ref's schematic feeding it. Model: the Verilog-A model with the parameters of the block runs at the same corner (model bench in the CI run). Large-signal figures come from the model with its IF limit and from the transistors' large-signal record, with the runs named in the section "Large signals".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ MODE is static. A change of range steps the PMOS current by half, IF moves towar
 
 ## Recovery
 
-`make recovery` at the five CI corners in both ranges on commit 7c35dd8, extracted core, outside CI (note "Corners, crossings and recovery"). The bench takes the IF mean over one IF period, and settled means that it stays within 20 mV of mid-supply from then on; the 3 mV figure is within 3 mV of the IF's final level.
+`make recovery` at the five CI corners in both ranges on commit 7c35dd8, extracted core, outside CI (note "Corners, crossings and recovery"). It was not run again after the servo's tails were rebuilt, which raised its up-slew by up to 6 % and its phase margins by 0.5 to 2.5 degrees. The bench takes the IF mean over one IF period, and settled means that it stays within 20 mV of mid-supply from then on; the 3 mV figure is within 3 mV of the IF's final level.
 
 | Event | Fastest | Slowest | Where slowest |
 |---|---|---|---|
@@ -160,7 +160,7 @@ menhalflo_iq holds two channels of the blocks above, I and Q, on one RF pin. The
 
 The power-down pin EN is not built yet.
 
-The gain ratio is the Q channel's 2 MHz IF amplitude over the I channel's, the phase error the phase of Q against I less 90 degrees, and the image rejection the ratio of wanted to image response that an ideal IF combiner gets from them, (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2). Sources: the iq bench on commit 7aacdac (`signoff sim signoff/mixer.toml iq`), HI at the five CI corners, LO at tt, ss_cold and ff_hot, and 10 fixed-seed mismatch samples at tt in HI, extracted cores with the other blocks as schematics; these are the runs and seeds of the quadrature rows in CI. Each run starts warm and reads both IF pins over 1 us (note "Quadrature mixer", section "The iq bench").
+The gain ratio is the Q channel's 2 MHz IF amplitude over the I channel's, the phase error the phase of Q against I less 90 degrees, and the image rejection the ratio of wanted to image response that an ideal IF combiner gets from them, (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2). Sources: the iq bench in the CI run (7809b26), HI at the five CI corners, LO at tt, ss_cold and ff_hot, and 10 fixed-seed mismatch samples at tt in HI, extracted cores with the other blocks as schematics. Each run starts warm and reads both IF pins over 1 us (note "Quadrature mixer", section "The iq bench").
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -185,9 +185,9 @@ The gain ratio is the Q channel's 2 MHz IF amplitude over the I channel's, the p
 | Supply current, HI | mismatch, tt | 694.0 | 748.5 (mean) | 835.7 | uA | iq bench, extracted cores |
 | Supply current, LO | tt, ss_cold, ff_hot | 482.6 (ss_cold) | 669.1 | 902.6 (ff_hot) | uA | iq bench, extracted cores |
 
-The supply current applies at tt, where the HI range draws 747.8 uA against the 800 uA of the row iq_idd_hi; the README gives each block's share. The noise at each IF pin on the LO-off `.noise` run at tt in HI is 872 nV/sqrt(Hz), of which each channel's RF stage gives 26 nV/sqrt(Hz) (iq_noise bench on deae8bb, an estimate that does not count the stage's own noise converted from the RF; at 868 MHz the stage adds about 6.2 nV/sqrt(Hz) referred to the source, against about 105 nV/sqrt(Hz) of the core referred to the RF pin).
+The supply current applies at tt, where the HI range draws 747.8 uA against the 800 uA of the row iq_idd_hi; the README gives each block's share. The noise at each IF pin on the LO-off `.noise` run at tt in HI is 872 nV/sqrt(Hz), of which each channel's RF stage gives 26 nV/sqrt(Hz) (iq_noise bench on deae8bb, whose circuits are those of 7809b26, an estimate that does not count the stage's own noise converted from the RF; at 868 MHz the stage adds about 6.2 nV/sqrt(Hz) referred to the source, against about 105 nV/sqrt(Hz) of the core referred to the RF pin).
 
-IF spectra of both channels at tt in the HI range, 1 mV of RF (iq bench window on 7aacdac, extracted cores). Channel Q's skirt is its IF mean still settling by 0.5 mV across the window:
+IF spectra of both channels at tt in the HI range, 1 mV of RF (iq bench window on 7aacdac, the same in the CI run, extracted cores). Channel Q's skirt is its IF mean still settling by 0.5 mV across the window:
 
 ![quadrature IF spectra](iq_spectra_tt.png)
 

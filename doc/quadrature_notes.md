@@ -77,7 +77,7 @@ The row iq_idd_hi allows 800 uA at tt, so 52 uA remain. The 700 uA aim is missed
 
 ## Results
 
-The quadrature rows, from the iq bench on 7aacdac at their corners and samples (the runs and seeds of CI), extracted cores with the other blocks as schematics:
+The quadrature rows, from the iq bench on 7aacdac at their corners and samples, the same figures as in the CI run of 7809b26, extracted cores with the other blocks as schematics:
 
 | Figure | HI, CI corners | HI, 10 samples at tt | LO, tt, ss_cold, ff_hot |
 |---|---|---|---|
