@@ -1,11 +1,11 @@
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from mixer_post import analysis_seconds  # noqa: E402
 from model_bench import BenchError, environment, printed, run_spice, write_deck  # noqa: E402
-from quadrature import COLUMNS, quadrature_figures  # noqa: E402
-from spectrum import RF_AMPLITUDE, WaveformError, read_wrdata  # noqa: E402
+from quadrature import figures_of  # noqa: E402
+from spectrum import RF_AMPLITUDE, WaveformError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "iq"
@@ -25,13 +25,6 @@ def warm_tokens(op, bias):
     for name in BIAS_FIGURES:
         tokens[name.upper().replace("_MEAN", "_START")] = f"{bias[name]:.6f}"
     return tokens
-
-
-def analysis_seconds(log):
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
-    if not found:
-        raise BenchError("the warm run gives no analysis time")
-    return float(found[-1])
 
 
 def main():
@@ -65,8 +58,7 @@ def main():
     # WARM RUN
     timing = {"SETTLE": f"{SETTLE:.9g}", "STOP": f"{SETTLE + WINDOW:.9g}"}
     log = run_spice(write_deck("warm.sp", folder, dict(tokens, **timing, **warm_tokens(op, bias)), DECKS), folder)
-    data = read_wrdata(folder / "window.txt", COLUMNS)
-    figures = quadrature_figures(*(data[name] for name in COLUMNS), vdd)
+    figures = figures_of(folder, vdd)
     figures["vbi_shift_mv"] = (op["vbi_op"] - bias["vbi_start"]) * 1e3
     figures["vbq_shift_mv"] = (op["vbq_op"] - bias["vbq_start"]) * 1e3
     figures["analysis_s"] = analysis_seconds(log)

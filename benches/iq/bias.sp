@@ -6,10 +6,7 @@ iq bench bias: both channels with the LO running, VB and IFI held, for each chan
 .include circuit.inc
 
 * LO AT 0, 180, 45 AND 225 DEGREES
-Vloip LOIPOPEN 0 SIN(0 0.2 433e6 0 0 0)
-Vloin LOINOPEN 0 SIN(0 0.2 433e6 0 0 180)
-Vloqp LOQPOPEN 0 SIN(0 0.2 433e6 0 0 45)
-Vloqn LOQNOPEN 0 SIN(0 0.2 433e6 0 0 225)
+.include $ROOT/benches/iq/lo_running.inc
 
 * HELD NODES
 * Each VB is held against its servo's output resistor, and each IFI at its level with the LO off,

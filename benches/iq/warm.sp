@@ -6,10 +6,7 @@ iq bench: the quadrature mixer from a warm start, one window of both IF pins
 .include circuit.inc
 
 * LO AT 0, 180, 45 AND 225 DEGREES
-Vloip LOIPOPEN 0 SIN(0 0.2 433e6 0 0 0)
-Vloin LOINOPEN 0 SIN(0 0.2 433e6 0 0 180)
-Vloqp LOQPOPEN 0 SIN(0 0.2 433e6 0 0 45)
-Vloqn LOQNOPEN 0 SIN(0 0.2 433e6 0 0 225)
+.include $ROOT/benches/iq/lo_running.inc
 
 * SERVO START
 * Each channel's VB starts at the bias that the held run found for its load current with the LO
